@@ -1,0 +1,52 @@
+# Sumskew build, benches and sign-off
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup logic benches test run clean
+
+all: logic
+
+# Logic
+logic: build/logic/decoder.spice build/logic/decoder_cosim.vvp
+
+# Link the Liberty because Yosys scripts do not expand PDK_ROOT
+build/logic/decoder.v: logic/decoder.sv logic/synth.ys
+	mkdir -p build/logic
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/sky130_fd_sc_hd.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys
+
+build/logic/decoder.spice: build/logic/decoder.v tools/spice_netlist.py
+	$(PYTHON) tools/spice_netlist.py build/logic/decoder.v decoder > $@.tmp
+	mv $@.tmp $@
+
+build/logic/decoder_cosim.vvp: logic/decoder.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ logic/decoder.sv
+
+# Run the transistor-level decoder checks
+.PHONY: decoder-check
+decoder-check: build/logic/decoder.spice build/logic/decoder_cosim.vvp
+	tools/simulate benches/blocks/decoder_check.sp ss_cold
+	tools/simulate benches/blocks/decoder_cosim.sp tt
+
+# Set-up
+setup:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+
+# Tests
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# Bench inputs
+BENCH_INPUTS := $(foreach name,function duty codes_fine codes_wide supply_step power interp tap_inl,build/benches/$(name)_stimulus.spice)
+benches: $(BENCH_INPUTS)
+all: benches
+
+build/benches/%_stimulus.spice: tools/stimulus.py tools/sequences.py tools/decode.py
+	mkdir -p build/benches
+	$(PYTHON) tools/stimulus.py $* > $@.tmp
+	mv $@.tmp $@

@@ -1,0 +1,81 @@
+* Slope control and bias mirror
+
+.subckt slope in iref icas wide_n out vdd vss
+
+* Mirror reference, one finger unit
+XMrc iref icas xr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit cascode, a fifth of a finger
+XMrb xr iref yr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit source, a fifth of a finger
+XMrs yr vdd zr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of the input switch
+XMrr zr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of the range switch
+
+* Set the cascode gate
+* The long diode puts it about one saturation voltage above the source gate. At l=0.6 the
+* reference source fell into triode and its gate rose to 1.6 V.
+XMcd icas icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode
+
+* Decouple both lines
+* Each slope control has its own lines, so the start of one ramp cannot move the other.
+XCref vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 500 fF, over 40 times the eight source gates
+XCcas vss icas vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 500 fF, over 40 times the eight cascode gates
+
+* Reset the output unstarved
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ recharges the output within the low half period, and holds it high with no bias
+
+* Starved fingers, input switch at the rail side
+XMc0 out icas x0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb0 x0 iref y0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs0 y0 in z0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr0 z0 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc1 out icas x1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb1 x1 iref y1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs1 y1 in z1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr1 z1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc2 out icas x2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb2 x2 iref y2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs2 y2 in z2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr2 z2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc3 out icas x3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb3 x3 iref y3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs3 y3 in z3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr3 z3 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+
+* Fingers held off in the wide range
+* Their gates stay on the bias lines, so a range change leaves the lines undisturbed.
+XMc4 out icas x4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb4 x4 iref y4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs4 y4 in z4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr4 z4 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc5 out icas x5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb5 x5 iref y5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs5 y5 in z5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr5 z5 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc6 out icas x6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb6 x6 iref y6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs6 y6 in z6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr6 z6 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMc7 out icas x7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMb7 x7 iref y7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
+XMs7 y7 in z7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+XMr7 z7 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+
+* Wire loads
+Cwire_out out vss 8f $ 80 um of met2 along the cell row at 0.1 fF/um
+Cwire_iref iref vss 2.5f $ 25 um of met1 across the fingers at 0.1 fF/um
+Cwire_icas icas vss 2.5f $ 25 um of met1 across the fingers at 0.1 fF/um
+
+.ends slope
+
+.subckt mirror ibias iref_a icas_a iref_b icas_b vdd vss
+
+* Take the pin current
+XMn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, 20 uA
+XMn1 pg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the pin diode to save static power
+
+* Feed both slope controls
+XMp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
+XMpa iref_a pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode, reference of slope a
+XMpca icas_a pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, cascode gate of slope a
+XMpb iref_b pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode, reference of slope b
+XMpcb icas_b pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, cascode gate of slope b
+
+.ends mirror
