@@ -4,6 +4,7 @@ FINE, WIDE = 0, 1
 PERIOD = 10e-9
 REF_START = 2e-9
 CODE_CHANGE = 1.5e-9
+SELECT_CHANGE = 6e-9
 
 # Periods at code 0 after reset, while the bias lines reach their switching average
 WARMUP = 3

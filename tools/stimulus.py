@@ -4,7 +4,7 @@
 import sys
 
 from decode import decode, tap
-from sequences import CODE_CHANGE, PERIOD, REF_START, sequence
+from sequences import CODE_CHANGE, PERIOD, REF_START, SELECT_CHANGE, sequence
 
 EDGE = 100e-12
 DIRECT = ("interp", "tap_inl")
@@ -43,11 +43,15 @@ def sources(name):
 
 
 def direct_sources(name):
-    """Select, range and pair-enable lines of the analog path, driven from sources through their own impedance."""
+    """Select, range and pair-enable lines of the analog path, driven from sources through their own impedance.
+
+    The lines change 1 ns after the falling reference edge, as the decoder's outputs would, so that
+    no select moves while a timed edge is in flight.
+    """
     steps = sequence(name)
     levels = [tap(k) if kind == "tap" else decode(kind, k) for kind, k in steps]
     steps_levels = [levels[0]] + levels
-    times = [0.0] + [REF_START + (period - 1) * PERIOD + CODE_CHANGE for period in range(1, len(steps_levels))]
+    times = [0.0] + [REF_START + (period - 1) * PERIOD + SELECT_CHANGE for period in range(1, len(steps_levels))]
     lines = [f"* Select lines of the {name} bench, written by tools/stimulus.py", f".param periods={len(steps_levels)}"]
     for line in levels[0]:
         lines += [f"V{line} {line}_source 0 pwl({pwl([step[line] for step in steps_levels], times)})",
