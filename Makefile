@@ -27,7 +27,7 @@ build/logic/decoder_cosim.vvp: logic/decoder.sv
 # Run the transistor-level decoder checks
 .PHONY: decoder-check
 decoder-check: build/logic/decoder.spice build/logic/decoder_cosim.vvp
-	tools/simulate benches/blocks/decoder_check.sp ss_cold
+	tools/simulate benches/decoder.sp ss_cold
 	tools/simulate benches/blocks/decoder_cosim.sp tt
 
 # Set-up

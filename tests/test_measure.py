@@ -43,6 +43,7 @@ def test_ideal_macro_has_no_errors_and_twice_the_span(tmp_path, capsys):
     assert found["errors"] == 0
     assert found["span_ratio"] == pytest.approx(2.0, abs=1e-3)
     assert found["span_fine_ps"] == pytest.approx(255 * 2.5, abs=0.1)
+    assert found["delay_wide_255_ns"] == pytest.approx(1 + 255 * 5e-3, abs=1e-4)
 
 
 def test_edge_a_coarse_step_off_is_misplaced(tmp_path, capsys):

@@ -95,6 +95,9 @@ def function(folder, vdd):
             say(f"span_{word}_ps", spans[wide] * 1e12)
     if len(spans) == 2 and spans[FINE] > 0:
         say("span_ratio", spans[WIDE] / spans[FINE])
+    delays = settled_delays(steps, found)
+    if (255, WIDE) in delays:
+        say("delay_wide_255_ns", delays[(255, WIDE)] * 1e9)
 
 
 def duty(folder, vdd):

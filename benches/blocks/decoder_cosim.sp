@@ -56,7 +56,7 @@ Xcosim clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 range c_sel_a0 
 + c_pair_a_n7 c_pair_a_n8 c_pair_a_n9 c_pair_a_n10 c_pair_a_n11 c_pair_a_n12
 + c_pair_a_n13 c_pair_a_n14 c_pair_a_n15 vdd vss decoder_cosim
 
-* Loads as in decoder_check.sp
+* Loads as in the decoder bench (benches/decoder.sp)
 Cload_g_sel_a0 g_sel_a0 vss 10f
 Cload_g_sel_a1 g_sel_a1 vss 10f
 Cload_g_sel_a2 g_sel_a2 vss 10f

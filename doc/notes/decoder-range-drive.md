@@ -2,7 +2,7 @@
 
 The first check of the decoder loaded `wide` and `wide_n` with 50 fF each. A count of the gates on these lines gave higher loads: both drive 34 tap-select gates of 0.84 um and about 10 fF of wire, and `wide_n` also drives the eight 2.1 um range switches of the two slope controls. At 1.8 fF per um of gate that is about 60 fF on `wide` and 90 fF on `wide_n`.
 
-With these loads, `benches/blocks/decoder_check.sp` at ss_cold measured 3.16 ns from the falling clock edge until `wide_n` settled after a range change. This is inside the 3.5 ns budget, but with only 0.34 ns to spare, and `wide_n` was the slowest output of the decoder.
+With these loads, `benches/decoder.sp` at ss_cold measured 3.16 ns from the falling clock edge until `wide_n` settled after a range change. This is inside the 3.5 ns budget, but with only 0.34 ns to spare, and `wide_n` was the slowest output of the decoder.
 
 ## Cause
 
