@@ -51,7 +51,7 @@ of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same,
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V core supply, shared with the core logic |
-| `ref` | input | 100 MHz reference, 50 % duty cycle |
+| `ref` | input | 100 MHz reference, 45 to 55 % duty cycle |
 | `code[7:0]` | input | delay code, `[7:4]` coarse, `[3:0]` fine, sampled on the falling `ref` edge |
 | `range` | input | 0 selects the fine range (one element a coarse step), 1 the wide range (two) |
 | `rst_n` | input | asynchronous decoder reset, active low, to code 0 in the fine range |
