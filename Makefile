@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup logic benches test run clean
+.PHONY: all setup logic benches test run plots clean
 
 all: logic
 
@@ -33,6 +33,16 @@ decoder-check: build/logic/decoder.spice build/logic/decoder_cosim.vvp
 # Set-up
 setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+
+# Whole circuit at the typical corner
+run: setup all
+	signoff sim signoff/sumskew.toml function --corner tt
+	grep -h "^period" build/signoff/sumskew.sim.function/spec/function/tt/post.log
+
+# Datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/plots.py build/signoff/sumskew/spec doc/img
 
 # Tests
 test: setup all

@@ -22,64 +22,64 @@ does not exist yet and the finding stands on the pending list.
        boundary, so the boundary step reverses at tt for an offset over 2.5 ps.
      - monotonicity, DNL
      - Even taps on a, odd taps on b; pair j takes the late route when j < f.
-     - STATUS_R1
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; the model's per-tap errors are pending
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
      - Each slope control has its own bias line with local decoupling.
-     - STATUS_R2
+     - ``interp`` in CI, whose 16 steps include the step into the next interval; covered
    * - R3
      - The starved inverter's inner node dumps charge on the output as the ramp starts.
      - DNL, hidden from the rise ratio
      - The switch sits at the rail side of the current source.
-     - STATUS_R3
+     - ``interp`` diagnostics ``slope_ratio_min`` and ``early_at_late_threshold_v`` and the ``interp_dnl`` row; covered
    * - R4
      - The ramp is fastest at ss_cold, where the step is longest, so the rise ratio
        falls to about 1.4 there.
      - rise ratio, DNL at ss_cold
      - The ramp current is sized at ss_cold for three steps of 70 ps.
-     - STATUS_R4
+     - ``rise_ratio`` and ``interp_dnl`` at ss_cold in CI; covered
    * - R5
      - A four-element lead-in leaves the first intervals 0.3 to 1.1 LSB off at ss_cold.
      - tap INL, model INL
      - Ten lead-in elements, checked against the mean step at ss_cold.
-     - STATUS_R5
+     - the line block run recorded in the note on the lead-in (11 elements, e1 - e0 within 0.03 LSB at ss_cold) and ``tap_inl``; the line run inside the ``model`` bench is pending
    * - R6
      - With no bias current the slope outputs float and ``out`` can pulse.
      - unsafe output
      - Only the timed transition is starved, so the outputs rest at their reset rail.
-     - STATUS_R6
+     - ``function``, whose last two periods run with no bias current and count any rise of ``out``; covered
    * - R7
      - The CI estimate left out a third of the runs.
      - CI time
      - A per-bench estimate with the faults; measured times in the README.
-     - STATUS_R7
+     - each bench's measured time in the README and the CI run's own time; open, since CI takes longer than the aim (README, bench times)
    * - R8
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - STATUS_R8
+     - ``tap_inl`` in CI (unmet, on the pending list); ``model_match`` is pending
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
      - coarse step
      - One fully loaded element was simulated at ss_cold before any other sizing.
-     - STATUS_R9
+     - the ``coarse_step`` row at ss_cold in CI, and the first block run recorded in the note on the element step; covered
    * - R10
      - The mismatch budget ignored the kit's small-device penalty.
      - tap INL, model INL
      - Line and tap-path nfets of at least 0.84 um, budgets from the kit's expressions.
-     - STATUS_R10
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; the model's per-tap errors are pending0
    * - D1
      - With 35 % reference duty, code 255 in the wide range at ss_cold rises after
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
      - lost output edge
-     - STATUS_D1_FIX
-     - STATUS_D1
+     - The reference duty is stated as 45 to 55 %. The project holds code 255 in the wide range under 4.0 ns and the decoder's outputs within 3.0 ns of the falling reference edge.
+     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty, ss_cold), ``wide_full_scale`` and ``decoder_settle``, in CI
    * - D2
      - The first edge after a wide-to-fine change lands late while the bias line
        recovers from the fingers' gates being switched.
      - misplaced edge, several LSB
      - ``wide`` holds off the rail-side switches of half the fingers, and every finger
        gate stays on the bias line.
-     - STATUS_D2
+     - ``function``, which compares the first edge after each range change with the settled edge of the same code to within 1 LSB, at every corner in CI; covered

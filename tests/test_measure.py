@@ -174,7 +174,7 @@ def ramp_wave(starts, length, end, step=5e-12):
 def test_interpolator_figures_of_known_ramps(tmp_path, capsys):
     from sequences import INTERP
     steps = [INTERP[0]] * SKIPPED + INTERP
-    delays = [1e-9 + (code - 96) * (2.5e-12 if wide == FINE else 5e-12) for code, wide in steps]
+    delays = [1e-9 + code * (2.5e-12 if wide == FINE else 5e-12) for code, wide in steps]
     delays[SKIPPED + 4] += 1.25e-12
     time, ref, out = waves.run(delays)
     starts = [2e-9 + k * 10e-9 + 0.3e-9 for k in range(len(steps))]
@@ -189,7 +189,7 @@ def test_interpolator_figures_of_known_ramps(tmp_path, capsys):
         window = [index for index, moment in enumerate(time) if starts[k] - 0.2e-9 <= moment < starts[k] + 9e-9]
         for index in window:
             sa[index], sb[index] = on_a[index], on_b[index]
-    waves.write(tmp_path / "interp.txt", time, {"v(ref)": ref, "v(out)": out, "v(xdut.xcore.sa)": sa, "v(xdut.xcore.sb)": sb})
+    waves.write(tmp_path / "interp.txt", time, {"v(ref)": ref, "v(out)": out, "v(xcore.sa)": sa, "v(xcore.sb)": sb})
     measure.main(["interp", str(tmp_path), "--vdd", "1.8"])
     found = figures(capsys.readouterr().out)
     assert found["dnl_lsb"] == pytest.approx(0.5, abs=0.01)

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "circuit"
+PIECE = Path(sys.argv[2]) if len(sys.argv) > 2 else None if len(sys.argv) > 1 else ROOT.parent / "benches" / "line_piece.spice"
 
 def fmt(x):
     return ("%.4f" % x).rstrip("0").rstrip(".")
@@ -69,54 +70,62 @@ def tgate(label, a, z, gn, gp, why_n="0.84 um floor for Vt matching", why_p="sam
     ]
 
 # Delay line
-import sys
 LEAD_IN, TAPS, LEAD_OUT = 11, 32, 3
-inverters = 2 * (LEAD_IN + TAPS + LEAD_OUT)
 
-def node(j):
-    if j == 0:
-        return "in"
-    if j % 2 == 0 and 2 * LEAD_IN <= j <= 2 * (LEAD_IN + TAPS):
-        return f"e{(j - 2 * LEAD_IN) // 2}"
-    return f"n{j}"
 
-def earlier(j, back):
-    # missing nodes fall back to the earliest node of the same polarity
-    i = j - back
-    while i < 0:
-        i += 2
-    return node(i)
+def line_lines(name, title, taps):
+    """A pre-skewed line with the lead-in and lead-out, tapped at e0 to e(taps)."""
+    inverters = 2 * (LEAD_IN + taps + LEAD_OUT)
 
-ports = " ".join(f"e{k}" for k in range(TAPS + 1))
-L = ["* Delay line", "", f".subckt line in {ports} vdd vss", ""]
-L += ["* Start the line",
-      "* Near the input the pre-skew inputs have no node three or five inverters back. They",
-      "* take the earliest node of the same polarity instead (in or n1), and the lead-in",
-      "* lets the wavefront settle before e0."]
-for j in range(1, inverters + 1):
-    if j == 2 * LEAD_IN + 1:
-        L += ["", "* Tap every element"]
-    if j == 2 * (LEAD_IN + TAPS) + 1:
-        L += ["", "* End the line",
-              "* The lead-out gives e32 the same pre-skew and gate loads as every other tap."]
-    L.append(f"Xinv{j} {node(j-1)} {earlier(j, 3)} {earlier(j, 5)} {node(j)} vdd vss psinv")
-L += ["", "* Load the line wires",
-      "* Every node runs five inverter pitches (2 um each) to its farthest pre-skew input."]
-for j in range(1, inverters + 1):
-    L.append(wire(f"{node(j)}", node(j), 12, "12 um of met1 at 0.08 fF/um", layer="met1"))
-L += ["", "* Load untapped outputs like taps"]
-for j in range(2, inverters + 1, 2):
-    if 2 * LEAD_IN <= j <= 2 * (LEAD_IN + TAPS):
-        continue
-    n = node(j)
-    b = f"dummy_b{j}"
-    L += tap_buffer(None, n, b, f"d{j}")
-    L.append(wire(f"drop_{n}", n, 3, "3 um of met1 at 0.08 fF/um", layer="met1"))
-    for r in ("x", "y"):
-        L.append(wire(f"{b}{r}", b, ROUTE_UM, f"{ROUTE_UM} um of met2 at 0.08 fF/um"))
-        L += tgate(f"d{j}{r}", b, "vss", "vss", "vdd", "matches a pre-select nfet", "matches a pre-select pfet")
-L += ["", ".ends line"]
-write("line.spice", L)
+    def node(j):
+        if j == 0:
+            return "in"
+        if j % 2 == 0 and 2 * LEAD_IN <= j <= 2 * (LEAD_IN + taps):
+            return f"e{(j - 2 * LEAD_IN) // 2}"
+        return f"n{j}"
+
+    def earlier(j, back):
+        # missing nodes fall back to the earliest node of the same polarity
+        i = j - back
+        while i < 0:
+            i += 2
+        return node(i)
+
+    ports = " ".join(f"e{k}" for k in range(taps + 1))
+    L = [title, "", f".subckt {name} in {ports} vdd vss", ""]
+    L += ["* Start the line",
+          "* Near the input the pre-skew inputs have no node three or five inverters back. They",
+          "* take the earliest node of the same polarity instead (in or n1), and the lead-in",
+          "* lets the wavefront settle before e0."]
+    for j in range(1, inverters + 1):
+        if j == 2 * LEAD_IN + 1:
+            L += ["", "* Tap every element"]
+        if j == 2 * (LEAD_IN + taps) + 1:
+            L += ["", "* End the line",
+                  f"* The lead-out gives e{taps} the same pre-skew and gate loads as every other tap."]
+        L.append(f"Xinv{j} {node(j-1)} {earlier(j, 3)} {earlier(j, 5)} {node(j)} vdd vss psinv")
+    L += ["", "* Load the line wires",
+          "* Every node runs five inverter pitches (2 um each) to its farthest pre-skew input."]
+    for j in range(1, inverters + 1):
+        L.append(wire(f"{node(j)}", node(j), 12, "12 um of met1 at 0.08 fF/um", layer="met1"))
+    L += ["", "* Load untapped outputs like taps"]
+    for j in range(2, inverters + 1, 2):
+        if 2 * LEAD_IN <= j <= 2 * (LEAD_IN + taps):
+            continue
+        n = node(j)
+        b = f"dummy_b{j}"
+        L += tap_buffer(None, n, b, f"d{j}")
+        L.append(wire(f"drop_{n}", n, 3, "3 um of met1 at 0.08 fF/um", layer="met1"))
+        for r in ("x", "y"):
+            L.append(wire(f"{b}{r}", b, ROUTE_UM, f"{ROUTE_UM} um of met2 at 0.08 fF/um"))
+            L += tgate(f"d{j}{r}", b, "vss", "vss", "vdd", "matches a pre-select nfet", "matches a pre-select pfet")
+    L += ["", f".ends {name}"]
+    return L
+
+
+write("line.spice", line_lines("line", "* Delay line", TAPS))
+if PIECE:
+    write(PIECE, line_lines("line_piece", "* Start of the delay line for the interpolator bench", 4))
 
 # Tap select
 SEL = TAPS // 2

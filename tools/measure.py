@@ -146,7 +146,7 @@ def supply_step(folder, vdd):
 # Interpolator
 
 def interp(folder, vdd):
-    names = ["v(ref)", "v(out)", "v(xdut.xcore.sa)", "v(xdut.xcore.sb)"]
+    names = ["v(ref)", "v(out)", "v(xcore.sa)", "v(xcore.sb)"]
     columns = dtc.read_wrdata(folder / "interp.txt", names)
     time = columns["time"]
     steps, found = measured_periods(folder / "interp.txt", "interp", vdd, columns)

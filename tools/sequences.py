@@ -29,8 +29,8 @@ POWER_CODES = [17 * k for k in range(16)]
 
 
 # Interpolator: an even and an odd interval, then the wide step at the same taps
-INTERP_CODES = list(range(96, 129))
-INTERP = [(code, FINE) for code in INTERP_CODES] + [(96, WIDE), (96, WIDE), (112, WIDE)]
+INTERP_CODES = list(range(0, 33))
+INTERP = [(code, FINE) for code in INTERP_CODES] + [(0, WIDE), (0, WIDE), (16, WIDE)]
 
 # Coarse taps t0 to t16, each on its own route
 TAPS = list(range(17))
