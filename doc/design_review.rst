@@ -27,7 +27,7 @@ does not exist yet and the finding stands on the pending list.
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
      - Each slope control has its own bias line with local decoupling.
-     - ``interp`` in CI, whose 16 steps include the step into the next interval; covered
+     - ``interp`` in CI, whose 16 steps include the step into the next interval; open, because the shared slope reference that cut the a-to-b mismatch joins the two lines through transmission gates, and ``interp_dnl`` misses at ff_hot (note on the short step into the next interval)
    * - R3
      - The starved inverter's inner node dumps charge on the output as the ramp starts.
      - DNL, hidden from the rise ratio

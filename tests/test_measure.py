@@ -60,6 +60,16 @@ def test_first_edge_after_a_range_change_is_held_to_one_lsb(tmp_path, capsys, ls
     assert figures(capsys.readouterr().out)["errors"] == errors
 
 
+def test_slow_drift_is_not_taken_for_a_range_change_error(tmp_path, capsys):
+    delays = function_delays()
+    last = len(delays) - 1
+    delays[last - 1] += 2 * STEP[FINE]
+    delays[last] += 2 * STEP[FINE]
+    write_function(tmp_path, delays)
+    measure.main(["function", str(tmp_path), "--vdd", "1.8"])
+    assert figures(capsys.readouterr().out)["errors"] == 0
+
+
 def test_output_pulse_with_no_bias_is_an_error(tmp_path, capsys):
     write_function(tmp_path, function_delays(), unbiased_pulse=True)
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])

@@ -59,12 +59,22 @@ def function_errors(steps, found):
             expected = delays[(0, wide)] + code * lsb
             if abs(period.delay - expected) > MISPLACED_LSB * lsb:
                 fault = f"misplaced by {(period.delay - expected) / lsb:.1f} LSB"
-            elif k > 0 and steps[k - 1][1] != wide and abs(period.delay - delays[(code, wide)]) > RANGE_CHANGE_LSB * lsb:
-                fault = f"first edge after the range change is {(period.delay - delays[(code, wide)]) / lsb:.2f} LSB off"
+            elif k > 0 and steps[k - 1][1] != wide:
+                settled = settled_repeat(steps, found, k)
+                if abs(period.delay - settled) > RANGE_CHANGE_LSB * lsb:
+                    fault = f"first edge after the range change is {(period.delay - settled) / lsb:.2f} LSB off"
         if fault:
             errors += 1
             note(f"period {k} (code {code}, {'wide' if wide else 'fine'}): {fault}")
     return errors, spans
+
+
+def settled_repeat(steps, found, k):
+    """The delay of the next period that repeats step k once its range has settled, else of the first such period."""
+    for later in range(k + 1, len(steps)):
+        if steps[later] == steps[k] and steps[later - 1][1] == steps[k][1] and math.isfinite(found[later].delay):
+            return found[later].delay
+    return settled_delays(steps, found)[steps[k]]
 
 
 def unbiased_errors(path, vdd):
