@@ -26,7 +26,9 @@ does not exist yet and the finding stands on the pending list.
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
-     - Each slope control has its own bias line with local decoupling.
+     - Each slope control has its own bias line with local decoupling. Since the first
+       mismatch run both lines are fed from one shared reference through transmission
+       gates.
      - ``interp`` in CI, whose 16 steps include the step into the next interval; open, because the shared slope reference that cut the a-to-b mismatch joins the two lines through transmission gates, and ``interp_dnl`` misses at ff_hot (note on the short step into the next interval)
    * - R3
      - The starved inverter's inner node dumps charge on the output as the ramp starts.
@@ -38,7 +40,7 @@ does not exist yet and the finding stands on the pending list.
        falls to about 1.4 there.
      - rise ratio, DNL at ss_cold
      - The ramp current is sized at ss_cold for three steps of 70 ps.
-     - ``rise_ratio`` and ``interp_dnl`` at ss_cold in CI; covered
+     - ``rise_ratio`` at ss_cold in CI (4.3, against at least 1.6) and ``interp_dnl`` there (0.24 LSB); covered
    * - R5
      - A four-element lead-in leaves the first intervals 0.3 to 1.1 LSB off at ss_cold.
      - tap INL, model INL
@@ -53,12 +55,12 @@ does not exist yet and the finding stands on the pending list.
      - The CI estimate left out a third of the runs.
      - CI time
      - A per-bench estimate with the faults; measured times in the README.
-     - each bench's measured time in the README and the CI run's own time; open, since CI takes longer than the aim (README, bench times)
+     - each bench's measured time in the README and the CI run's own time; open, since CI takes about twice the planned time and stands on the pending list
    * - R8
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - ``tap_inl`` in CI (unmet, on the pending list); ``model_match`` is pending
+     - ``tap_inl`` in CI, unmet at 11.9 LSB and on the pending list, where the slope controls' a-to-b offset dominates; ``model_match`` is pending
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
@@ -75,11 +77,11 @@ does not exist yet and the finding stands on the pending list.
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
      - lost output edge
      - The reference duty is stated as 45 to 55 %. The project holds code 255 in the wide range under 4.0 ns and the decoder's outputs within 3.0 ns of the falling reference edge.
-     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty, ss_cold), ``wide_full_scale`` and ``decoder_settle``, in CI
+     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold, no error), ``decoder_settle`` (2.76 ns at ss_cold) and ``wide_full_scale``, which is open at 4.43 ns at ss_cold; in CI
    * - D2
      - The first edge after a wide-to-fine change lands late while the bias line
        recovers from the fingers' gates being switched.
      - misplaced edge, several LSB
      - ``wide`` holds off the rail-side switches of half the fingers, and every finger
        gate stays on the bias line.
-     - ``function``, which compares the first edge after each range change with the settled edge of the same code to within 1 LSB, at every corner in CI; covered
+     - ``function``, which compares the first edge after each range change with the settled repeat of the same code to within 1 LSB, at every corner in CI (under 0.5 LSB everywhere); covered

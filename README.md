@@ -24,7 +24,39 @@ ref ─┬─ reference buffers ─ lead-in (10) ─ 32 pre-skewed elements ─ 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level simulation of the schematic (with junction
+areas and estimated wire loads), made by one run of `.ci/run` on a clean clone, which ran
+`signoff run signoff/sumskew.toml` (2026-12-20, on the circuits of this revision). Nothing is
+extracted yet, and the model does not exist yet. The `function` and `duty` error counts were
+taken again from that run's waveforms after the range-change check was corrected, which is
+the only later change to a bench or script (see the note on the range-change reference).
+Every other figure is as the run printed it. Rows marked open stand on the pending list,
+`signoff/pending`.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 42.7 | 59.1 | 34.6 | `codes_fine` | met |
+| Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | `codes_fine` | met |
+| Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | `codes_wide` | met |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.29 | 0.24 | 0.78 | `interp` | open |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 8.5 | 4.3 | 14.3 | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 11.9 | | | `tap_inl` | open |
+| Full 256-code INL (LSB, model) | at most 3 | | | | `model` | not built |
+| Model against transistors (LSB) | at most 1 | | | | `codes_fine` | not built |
+| Wide span over fine span | 1.92 to 2.08 | 2.006 | 2.010 | 2.012 | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.52 | 4.71 | 0.93 | `supply_step` | met |
+| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.25 | | | `power` | met |
+| Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | `function` | met |
+| Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | `duty` | met |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.23 | 4.43 | 2.75 | `function` | open |
+| Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.76 | 1.16 | `decoder` | met |
+| Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
+| Code 0 delay, fine and wide range (ns) | | 1.70, 1.90 | 2.38, 2.57 | 1.42, 1.67 | `function` | measured |
+
+The last four limits before the code-0 delays are the project's own (duty range, full-scale
+delay and decoder settling), added for the case of the reference duty in the design review.
+The logic bench, the reset test and the decoder's stock-flow rows are not built yet, and
+neither are the drawn core and its configuration.
 
 ## Getting started
 
@@ -72,4 +104,29 @@ of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same,
 
 ## Bench times
 
-BENCH_TIMES
+Each bench runs ngspice on one core. The times below are the wall times of each run in the
+sign-off run named above, on this machine's 8 cores with 8 runs side by side, so each is
+close to that run's CPU time. The plan's estimates are beside them.
+
+| Bench | Runs | Measured (core-min) | Plan (core-min) |
+|---|---|---|---|
+| `function` | 3 corners, 19 to 21 min each | 60 | 26 |
+| `codes_fine` | 3 corners, 28 to 33 min each | 93 | 50 |
+| `codes_wide` | 3 corners, 33 to 39 min each | 110 | 45 |
+| `interp` | 3 corners, 11 to 12 min each | 34 | 12 |
+| `tap_inl` | 10 samples at tt, 6 to 7 min each | 66 | 36 |
+| `supply_step` | 3 corners, 6 to 7 min each | 20 | 9 |
+| `power` | tt | 16 | 8 |
+| `duty` | ss_cold at 45 and 55 % duty | 16 | |
+| `decoder` | 3 corners, 2 to 3 min each | 8 | |
+| `model`, `logic`, `flow` | not built yet | | 30 |
+| planted faults | `interp` at 3 corners, `function` at tt | 61 | about 40 |
+
+The specification check took 59 minutes of wall time and the whole CI run 79 minutes, against
+the plan's 35 to 40 minutes on 8 cores. The whole circuit costs about 2 s of one core for
+each simulated nanosecond with the decoder as transistors (2,004 MOSFETs), so a
+whole-circuit period costs about 20 s and the 80-period code sweeps set the length of the
+run. This overrun stands on the pending list.
+
+Before these settings were fixed, the step was tightened once at tt on `function` (maximum
+step 25 ps against 50 ps) and on `interp` (5 ps against 10 ps). TIGHT_RESULT

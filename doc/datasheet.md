@@ -51,12 +51,56 @@ asserted the decoder holds code 0 in the fine range.
 
 ## Characteristics
 
-CHARACTERISTICS
+Every figure is from transistor-level ngspice simulation of the schematic, with junction
+areas and estimated wire loads, in the sign-off run of 2026-12-20 on a clean clone of this
+revision (`signoff run signoff/sumskew.toml`). None is from an extracted layout or from the
+model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V,
+85 C). An LSB is a sixteenth of the coarse step of the range and corner.
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Coarse step, fine range (largest of 15) | code sweep | 42.7 | 59.1 | 34.6 | ps |
+| Fine LSB, fine range | span over 255 codes | 2.59 | 3.61 | 2.09 | ps |
+| Code 0 delay, fine / wide range | from `ref` to `out` | 1.70 / 1.90 | 2.38 / 2.57 | 1.42 / 1.67 | ns |
+| Code 255 delay, wide range | from `ref` to `out` | 3.23 | 4.43 | 2.75 | ns |
+| Span, codes 0 to 255, fine / wide | | 661 / 1325 | 921 / 1852 | 534 / 1074 | ps |
+| Wide span over fine span | | 2.006 | 2.010 | 2.012 | |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.29 | 0.24 | 0.78 | LSB |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 11.9 | | | LSB |
+| Code steps that fall | 64 sampled and 16 interpolated codes, fine | 0 | 0 | 0 | |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.52 | 4.71 | 0.93 | % |
+| Supply power | 100 MHz, 16 codes, decoder included | 1.25 | | | mW |
+| Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.76 | 1.16 | ns |
+
+The full-scale INL over 256 codes is to come from the model, which is not built yet.
 
 ## Curves
 
-CURVES
+![Delay against code](img/delay_vs_code.png)
+
+Delay against code in both ranges at the three corners, from the `codes_fine` and
+`codes_wide` runs above (schematic).
+
+![Interpolated DNL](img/interp_dnl.png)
+
+DNL of each step of codes 0 to 32 (an even interval on route a, an odd one on route b,
+and the step into the next interval) at the three corners, from the `interp` runs above
+(schematic). The grey lines mark the 0.5 LSB limit.
+
+Both plots are written by `make plots` (`tools/plots.py`) from the run folders of a
+sign-off run.
 
 ## Limitations
 
-LIMITATIONS
+- The coarse-tap INL before trim is far over the 2.5 LSB that the specification allows,
+  because the two slope controls still differ under mismatch (an a-to-b offset of about
+  10 ps, one sigma, at tt).
+- At ff_hot the step from the last code of an interval into the next is about a quarter
+  of an LSB, so the interpolated DNL there reads 0.78 LSB.
+- Code 255 in the wide range lands 4.43 ns after `ref` at ss_cold. At 45 % duty that is
+  still inside the high phase of `ref`, but with little margin.
+- The same code repeated many periods later can move by up to about 1 LSB while the bias
+  lines settle to the run's code history.
+- The first edges after `ibias` is applied are off by a few picoseconds for about five
+  periods.
+- No layout exists yet, so there is no area and no extracted figure.
