@@ -128,5 +128,9 @@ each simulated nanosecond with the decoder as transistors (2,004 MOSFETs), so a
 whole-circuit period costs about 20 s and the 80-period code sweeps set the length of the
 run. This overrun stands on the pending list.
 
-Before these settings were fixed, the step was tightened once at tt on `function` (maximum
-step 25 ps against 50 ps) and on `interp` (5 ps against 10 ps). TIGHT_RESULT
+The time step was tightened once at tt, with `signoff sim` on copies of the two decks, to
+show that the figures do not rest on it. Halving the maximum step of `function` from 50 ps
+to 25 ps moved the span ratio from 2.0058 to 2.0028 (a tenth of its margin is 0.0074), the
+code-255 wide delay by 1.2 ps, and left the error count at 0. Halving that of `interp` from
+10 ps to 5 ps moved the DNL from 0.294 to 0.290 LSB (a tenth of its margin is 0.021) and the
+rise ratio from 8.520 to 8.530. Neither deck was tightened at the other corners.
