@@ -9,7 +9,7 @@ runs from the 1.8 V core supply (1.62 to 1.98 V) at -40 to 85 C, and every devic
 analog path is an nfet_01v8 or a pfet_01v8.
 
 ```
-ref ─┬─ reference buffers ─ lead-in (10) ─ 32 pre-skewed elements ─ lead-out (3)
+ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ lead-out (3)
      │                                   │ e0 .. e32, a tap buffer on each
      │                                   ▼
      │              tap select: t(k) = wide ? e(2k) : e(k), matched routes
@@ -60,7 +60,7 @@ neither are the drawn core and its configuration.
 
 ## Getting started
 
-You need the tools of this machine's image on the PATH (ngspice, Yosys, Python 3.11 with
+You need the tools of this machine's image on the PATH (ngspice, Yosys, Icarus Verilog, Python 3.11 with
 NumPy) and the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). Sign-off uses the
 `signoff` command, which the project needs and does not ship. Only a run whose last line
 is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on
@@ -123,10 +123,10 @@ close to that run's CPU time. The plan's estimates are beside them.
 | planted faults | `interp` at 3 corners, `function` at tt | 61 | about 40 |
 
 The specification check took 59 minutes of wall time and the whole CI run 79 minutes, against
-the plan's 35 to 40 minutes on 8 cores. The whole circuit costs about 2 s of one core for
-each simulated nanosecond with the decoder as transistors (2,004 MOSFETs), so a
-whole-circuit period costs about 20 s and the 80-period code sweeps set the length of the
-run. This overrun stands on the pending list.
+the plan's 35 to 40 minutes on 8 cores. The whole circuit costs about 4.6 s of one core for
+each simulated nanosecond with the decoder as transistors (2,004 MOSFETs) and about 2.3 s
+with the decoder's logic in Icarus, so each of the 80-period code sweeps takes over half an
+hour and the sweeps set the length of the run. This overrun stands on the pending list.
 
 The time step was tightened once at tt, with `signoff sim` on copies of the two decks, to
 show that the figures do not rest on it. Halving the maximum step of `function` from 50 ps
