@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
 concrete cases by hand. A second reading added cases D1 and D2. Each finding below
 names its failing case, its severity, the fix that went into the plan or the circuit,
 and the test or run that covers it now. "Covered" means that the named test runs in CI
-or that the named run was made and is recorded; "pending" means that the part or test
-does not exist yet and the finding stands on the pending list.
+or that the named run was made and is recorded, "open" means that the test runs but its
+figure is still unmet, and "pending" means that the part or test does not exist yet. Open
+and pending findings stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ does not exist yet and the finding stands on the pending list.
        boundary, so the boundary step reverses at tt for an offset over 2.5 ps.
      - monotonicity, DNL
      - Even taps on a, odd taps on b; pair j takes the late route when j < f.
-     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; the model's per-tap errors are pending
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; open, as both rows are unmet, and the model's per-tap errors are pending
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
@@ -71,7 +72,8 @@ does not exist yet and the finding stands on the pending list.
      - The mismatch budget ignored the kit's small-device penalty.
      - tap INL, model INL
      - Line and tap-path nfets of at least 0.84 um, budgets from the kit's expressions.
-     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; the model's per-tap errors are pending0
+     - ``tap_inl`` with 10 samples in CI, open at 11.9 LSB, where the slope controls'
+       a-to-b offset dominates; ``model_inl`` with 3 samples is pending
    * - D1
      - With 35 % reference duty, code 255 in the wide range at ss_cold rises after
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
