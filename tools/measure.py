@@ -74,7 +74,10 @@ def settled_repeat(steps, found, k):
     for later in range(k + 1, len(steps)):
         if steps[later] == steps[k] and steps[later - 1][1] == steps[k][1] and math.isfinite(found[later].delay):
             return found[later].delay
-    return settled_delays(steps, found)[steps[k]]
+    settled = settled_delays(steps, found)
+    if steps[k] not in settled:
+        raise dtc.MeasureError(f"period {k} follows a range change, and no settled period repeats its code")
+    return settled[steps[k]]
 
 
 def unbiased_errors(path, vdd):
