@@ -1,9 +1,9 @@
 Sumskew design review
 =====================
 
-The plan was reviewed before design work by readers who had no part in it, working
-concrete cases by hand. A second reading added cases D1 and D2. Each finding below
-names its failing case, its severity, the fix that went into the plan or the circuit,
+The Sumskew architecture was reviewed before design work by readers who had no part in
+it, working concrete cases by hand. A second reading added cases D1 and D2. Each finding below
+names its failing case, its severity, the fix that went into the architecture or the circuit,
 and the test or run that covers it now. "Covered" means that the named test runs in CI
 or that the named run was made and is recorded, "open" means that the test runs but its
 figure is still unmet, and "pending" means that the part or test does not exist yet. Open
@@ -45,7 +45,8 @@ and pending findings stand on the pending list.
    * - R5
      - A four-element lead-in leaves the first intervals 0.3 to 1.1 LSB off at ss_cold.
      - tap INL, model INL
-     - Ten lead-in elements, checked against the mean step at ss_cold.
+     - Ten lead-in elements or more, checked against the mean step at ss_cold (eleven
+       were needed).
      - the line block run recorded in the note on the lead-in (11 elements, e1 - e0 within 0.03 LSB at ss_cold) and ``tap_inl``; the line run inside the ``model`` bench is pending
    * - R6
      - With no bias current the slope outputs float and ``out`` can pulse.
@@ -56,7 +57,7 @@ and pending findings stand on the pending list.
      - The CI estimate left out a third of the runs.
      - CI time
      - A per-bench estimate with the faults; measured times in the README.
-     - each bench's measured time in the README and the CI run's own time; open, since CI takes about twice the planned time and stands on the pending list
+     - each bench's measured time in the README and the CI run's own time; open, since CI takes about twice the estimated time and stands on the pending list
    * - R8
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match

@@ -106,9 +106,10 @@ of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same,
 
 Each bench runs ngspice on one core. The times below are the wall times of each run in the
 sign-off run named above, on this machine's 8 cores with 8 runs side by side, so each is
-close to that run's CPU time. The plan's estimates are beside them.
+close to that run's CPU time. The estimates of the Sumskew architecture (section Benches)
+are beside them.
 
-| Bench | Runs | Measured (core-min) | Plan (core-min) |
+| Bench | Runs | Measured (core-min) | Estimate (core-min) |
 |---|---|---|---|
 | `function` | 3 corners, 19 to 21 min each | 60 | 26 |
 | `codes_fine` | 3 corners, 28 to 33 min each | 93 | 50 |
@@ -123,7 +124,7 @@ close to that run's CPU time. The plan's estimates are beside them.
 | planted faults | `interp` at 3 corners, `function` at tt | 61 | about 40 |
 
 The specification check took 59 minutes of wall time and the whole CI run 79 minutes, against
-the plan's 35 to 40 minutes on 8 cores. The whole circuit costs about 4.6 s of one core for
+the 35 to 40 minutes on 8 cores that the architecture estimates. The whole circuit costs about 4.6 s of one core for
 each simulated nanosecond with the decoder as transistors (2,004 MOSFETs) and about 2.3 s
 with the decoder's logic in Icarus, so each of the 80-period code sweeps takes over half an
 hour and the sweeps set the length of the run. This overrun stands on the pending list.
