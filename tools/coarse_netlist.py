@@ -4,8 +4,13 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "circuit"
-PIECE = Path(sys.argv[2]) if len(sys.argv) > 2 else None if len(sys.argv) > 1 else ROOT.parent / "benches" / "line_piece.spice"
+# Write to the project unless told where; the bench's line piece goes only where named
+if len(sys.argv) > 1:
+    ROOT = Path(sys.argv[1])
+    PIECE = Path(sys.argv[2]) if len(sys.argv) > 2 else None
+else:
+    ROOT = Path(__file__).resolve().parents[1] / "circuit"
+    PIECE = ROOT.parent / "benches" / "line_piece.spice"
 
 def fmt(x):
     return ("%.4f" % x).rstrip("0").rstrip(".")

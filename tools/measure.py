@@ -123,14 +123,20 @@ def duty(folder, vdd):
 
 # Code sweeps
 
+def first_delays(steps, found):
+    """{code: delay} of the first period of each code."""
+    delays = {}
+    for (code, _), period in zip(steps, found):
+        delays.setdefault(code, period.delay)
+    return delays
+
+
 def sweep(folder, vdd, name):
     steps, found = measured_periods(folder / f"{name}.txt", name, vdd)
     faults = [(k, fault) for k, period in enumerate(found) if (fault := dtc.edge_faults(period))]
     if faults:
         raise dtc.MeasureError(f"{len(faults)} periods have no single output edge, the first period {faults[0][0]}: {faults[0][1]}")
-    delay_of_code = {}
-    for (code, _), period in zip(steps, found):
-        delay_of_code.setdefault(code, period.delay)
+    delay_of_code = first_delays(steps, found)
     codes = sorted(delay_of_code)
     delays = [delay_of_code[code] for code in codes]
     for code, delay in zip(codes, delays):

@@ -19,10 +19,7 @@ CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 def sweep_delays(folder, name, vdd):
     """{code: delay in ns} of a code sweep run."""
     steps, found = measure.measured_periods(folder / f"{name}.txt", name, vdd)
-    delays = {}
-    for (code, _), period in zip(steps, found):
-        delays.setdefault(code, period.delay * 1e9)
-    return delays
+    return {code: delay * 1e9 for code, delay in measure.first_delays(steps, found).items()}
 
 
 def delay_curve(runs, out):
