@@ -1,7 +1,7 @@
 * Sumskew code sweep, fine range
 
 .include $ROOT/benches/macro.spice
-.include $ROOT/circuit/decoder_cosim.spice
+.include $ROOT/benches/decoder_cosim.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/benches/codes_fine_stimulus.spice
 
