@@ -9,7 +9,7 @@ sys.path[:0] = [str(Path(__file__).parent), str(Path(__file__).parents[1] / "too
 
 import measure  # noqa: E402
 import waves  # noqa: E402
-from sequences import FINE, WARMUP, sequence  # noqa: E402
+from sequences import FINE, SETTLE, WARMUP, WIDE, sequence  # noqa: E402
 
 SKIPPED = 1 + WARMUP
 
@@ -54,20 +54,27 @@ def test_edge_a_coarse_step_off_is_misplaced(tmp_path, capsys):
 
 @pytest.mark.parametrize("lsb, errors", [(2.0, 1), (-2.0, 1), (0.5, 0)])
 def test_first_edge_after_a_range_change_is_held_to_one_lsb(tmp_path, capsys, lsb, errors):
-    period = len(sequence("function")) - 1
-    write_function(tmp_path, function_delays(shift=(period, lsb * STEP[FINE])))
+    first = len(sequence("function")) - SETTLE
+    write_function(tmp_path, function_delays(shift=(first, lsb * STEP[FINE])))
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])
     assert figures(capsys.readouterr().out)["errors"] == errors
 
 
-def test_slow_drift_is_not_taken_for_a_range_change_error(tmp_path, capsys):
+def test_recovery_longer_than_a_period_is_an_error(tmp_path, capsys):
     delays = function_delays()
-    last = len(delays) - 1
-    delays[last - 1] += 2 * STEP[FINE]
-    delays[last] += 2 * STEP[FINE]
+    first = len(delays) - 1 - SETTLE
+    delays[first] += 2 * STEP[FINE]
+    delays[first + 1] += 2 * STEP[FINE]
     write_function(tmp_path, delays)
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])
-    assert figures(capsys.readouterr().out)["errors"] == 0
+    assert figures(capsys.readouterr().out)["errors"] == 1
+
+
+def test_range_change_with_a_short_hold_fails():
+    steps = [(0, FINE), (0, WIDE)] + [(0, WIDE)] * (SETTLE - 1) + [(4, WIDE)]
+    found = [measure.dtc.Period(0.0, 5e-9, 10e-9, [1e-9], [5.1e-9])] * len(steps)
+    with pytest.raises(measure.dtc.MeasureError, match="held"):
+        measure.settled_repeat(steps, found, 1)
 
 
 def test_output_pulse_with_no_bias_is_an_error(tmp_path, capsys):

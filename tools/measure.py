@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import dtc
-from sequences import FINE, INTERP, INTERP_CODES, WARMUP, WIDE, sequence
+from sequences import FINE, INTERP, INTERP_CODES, SETTLE, WARMUP, WIDE, sequence
 
 MISPLACED_LSB = 8
 RANGE_CHANGE_LSB = 1
@@ -34,10 +34,14 @@ def measured_periods(path, name, vdd, columns=None):
 
 
 def settled_delays(steps, found):
-    """{(code, range): delay} of the periods whose range was already set a period before."""
+    """{(code, range): delay} of the first period of each step whose range has held for SETTLE periods.
+
+    The warm-up before the measured periods runs at the range of the first step.
+    """
     delays = {}
     for k, ((code, wide), period) in enumerate(zip(steps, found)):
-        if (k == 0 or steps[k - 1][1] == wide) and math.isfinite(period.delay):
+        held = all(steps[j][1] == wide for j in range(max(k - SETTLE, 0), k))
+        if held and math.isfinite(period.delay):
             delays.setdefault((code, wide), period.delay)
     return delays
 
@@ -70,14 +74,13 @@ def function_errors(steps, found):
 
 
 def settled_repeat(steps, found, k):
-    """The delay of the next period that repeats step k once its range has settled, else of the first such period."""
-    for later in range(k + 1, len(steps)):
-        if steps[later] == steps[k] and steps[later - 1][1] == steps[k][1] and math.isfinite(found[later].delay):
-            return found[later].delay
-    settled = settled_delays(steps, found)
-    if steps[k] not in settled:
-        raise dtc.MeasureError(f"period {k} follows a range change, and no settled period repeats its code")
-    return settled[steps[k]]
+    """The delay of the last period that holds step k, which must hold it for SETTLE periods after k."""
+    end = k
+    while end + 1 < len(steps) and steps[end + 1] == steps[k]:
+        end += 1
+    if end - k < SETTLE:
+        raise dtc.MeasureError(f"period {k} follows a range change, and its code is held {end - k} periods after it where {SETTLE} settle the lines")
+    return found[end].delay
 
 
 def unbiased_errors(path, vdd):

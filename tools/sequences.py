@@ -6,17 +6,23 @@ REF_START = 2e-9
 CODE_CHANGE = 1.5e-9
 SELECT_CHANGE = 6e-9
 
-# Periods at code 0 after reset, while the bias lines reach their switching average
-WARMUP = 3
+# Periods for the bias lines to recover
+# The lines of the first cut recovered from a ramp with a time constant of about 9 ns, so an
+# edge counts as settled four periods after a range change, and the benches warm up as long.
+SETTLE = 4
 
-# Function: both ranges, and the first edge after each range change beside a settled one
+# Periods at the first code after reset
+WARMUP = SETTLE
+
+# Function: both ranges, and the first edge after each range change against the settled one
 FUNCTION_CODES = [0, 1, 15, 16, 17, 128, 254, 255]
 FUNCTION = ([(code, FINE) for code in FUNCTION_CODES]
-            + [(0, WIDE)] + [(code, WIDE) for code in FUNCTION_CODES]
-            + [(255, FINE), (255, FINE)])
+            + [(0, WIDE)] * (1 + SETTLE) + [(code, WIDE) for code in FUNCTION_CODES[1:]]
+            + [(255, FINE)] * (1 + SETTLE))
 
 # Duty limits: both ends of each range, each code first after a range change and then settled
-DUTY = [(0, FINE), (255, FINE), (255, WIDE), (255, WIDE), (0, WIDE), (0, FINE), (0, FINE)]
+DUTY = ([(0, FINE), (255, FINE)] + [(255, WIDE)] * (1 + SETTLE)
+        + [(0, WIDE)] + [(0, FINE)] * (1 + SETTLE))
 
 # Code sweeps: 64 sampled codes and one whole coarse interval
 SWEEP_CODES = sorted(set(range(0, 256, 4)) | set(range(113, 128)))
