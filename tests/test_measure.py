@@ -335,6 +335,16 @@ def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts
     assert found["lsb_ps"] == pytest.approx(2.5, abs=0.01)
     assert found["shift_signed_lsb"] == pytest.approx(signed, abs=0.02)
     assert found["shift_lsb"] == pytest.approx(abs(signed), abs=0.02)
+    assert found["repeat_spread_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_history_reports_the_spread_of_settled_repeats(tmp_path, capsys):
+    delays = history_delays()
+    hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
+    delays[SKIPPED + 5 * hold + hold - 1] += 0.3e-12
+    delays[SKIPPED + 9 * hold + hold - 2] += 0.2e-12
+    found = run_history(tmp_path, delays, capsys)
+    assert found["repeat_spread_ps"] == pytest.approx(0.3, abs=0.03)
 
 
 def test_history_with_a_missing_edge_fails(tmp_path):
