@@ -261,7 +261,7 @@ def history(folder, vdd):
         raise dtc.MeasureError(f"{len(faults)} periods have no single output edge, the first period {faults[0][0]}: {faults[0][1]}")
     delays = [period.delay for period in found]
     settled = {code: delays[k * hold + hold - 1] for k, code in enumerate(HISTORY_CODES)}
-    lsb = (settled[HISTORY_CODES[-1]] - settled[HISTORY_CODES[0]]) / (len(HISTORY_CODES) - 1)
+    lsb = (settled[HISTORY_CODES[-1]] - settled[HISTORY_CODES[0]]) / (HISTORY_CODES[-1] - HISTORY_CODES[0])
     if lsb <= 0:
         raise dtc.MeasureError("the settled codes of the interval do not rise")
     shifts = []
