@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 224n
+tran 20p 204n
 wrdata core_path.txt v(ref) v(out)
 .endc
 

@@ -5,12 +5,12 @@
 .include $ROOT/build/benches/history_stimulus.spice
 .include $ROOT/benches/line_edges.spice
 
-.option reltol=1e-4 trtol=1
+.option reltol=1e-3 trtol=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 1412n
+tran 20p 1052n
 wrdata history.txt v(ref) v(out)
 .endc
 

@@ -25,7 +25,7 @@ Xcore ina inb ibias wide wide_n pair_a0 pair_a1 pair_a2 pair_a3 pair_a4 pair_a5 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 414n
+tran 10p 394n
 wrdata interp.txt v(ref) v(out) v(xcore.sa) v(xcore.sb)
 .endc
 

@@ -14,7 +14,7 @@ Xdut ref clock sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 se
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 224n
+tran 50p 204n
 wrdata tap_inl.txt v(ref) v(out)
 .endc
 

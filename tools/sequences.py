@@ -7,9 +7,10 @@ CODE_CHANGE = 1.5e-9
 SELECT_CHANGE = 6e-9
 
 # Periods for the bias lines to recover
-# The lines of the first cut recovered from a ramp with a time constant of about 9 ns, so an
-# edge counts as settled four periods after a range change, and the benches warm up as long.
-SETTLE = 4
+# A line returns to its level within a period of its own ramp, and the first ramp after the
+# operating point runs slow, so an edge counts as settled two periods after a range change,
+# and the benches warm up as long.
+SETTLE = 2
 
 # Periods at the first code after reset
 WARMUP = SETTLE
