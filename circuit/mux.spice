@@ -2,14 +2,14 @@
 
 .subckt mux_gate a z on on_n vdd vss
 XMN z on a vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ passes the falling tap edge onto the bus
-XMP z on_n a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ passes the reset edge
+XMP z on_n a vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ passes the reset edge, as wide as the nfet so that the reset of the last taps ends within the low half period
 .ends mux_gate
 
 .subckt mux_slice t bus sel sel_n vdd vss
 
 * Isolate the tap
 XMN u t vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ timed edge, 7.7 mV threshold sigma, drives the route and the bus
-XMP u t vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset edge only
+XMP u t vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ reset edge only, sized for the reset of the last taps at ss_cold
 
 * Pass it to the output bus
 Xgate u bus sel sel_n vdd vss mux_gate
@@ -23,7 +23,7 @@ Cwire_u u vss 4f $ 40 um of met2 at 0.1 fF/um
 .ends mux_slice
 
 .subckt mux_restore in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reset edge only
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ reset edge only, sized for the reset of the last taps at ss_cold
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ timed edge, 13 mV threshold sigma for route matching
 .ends mux_restore
 

@@ -16,7 +16,7 @@ XCref1 vss iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 XCcas vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2 pF, keeps the cascode gate steady as the fingers enter triode
 
 * Reset the output unstarved
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ recharges out within the low half period, and holds it high with no bias
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ recharges out within 0.5 ns at ss_cold, so code 255 wide resets before the next edge at 55 % duty, and holds it high with no bias
 
 * Fingers used in both ranges
 Xfinger0 out icas iref in vdd vdd vss slope_finger
