@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 204n
+tran 20p 194n
 wrdata core_path.txt v(ref) v(out)
 .endc
 

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the code sequence with bias
-tran 50p 244n
+tran 50p 234n
 wrdata function.txt v(ref) v(out)
 
 * Run two periods from power-up with no bias

@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 1052n
+tran 20p 704n
 wrdata history.txt v(ref) v(out)
 .endc
 

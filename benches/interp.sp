@@ -49,7 +49,7 @@ Xcore
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 394n
+tran 10p 384n
 wrdata interp.txt v(ref) v(out) v(xcore.sa) v(xcore.sb)
 .endc
 

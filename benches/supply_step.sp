@@ -41,7 +41,7 @@ echo "e0_delay_ns = $&e0_delay_ns"
 alterparam step_volts=0.02
 alterparam step_at=$&e0_delay
 reset
-tran 25p 94n
+tran 25p 84n
 wrdata supply_step.txt v(ref) v(out) v(vdd)
 .endc
 

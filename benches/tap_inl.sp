@@ -25,7 +25,7 @@ Xdut
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 204n
+tran 50p 194n
 wrdata tap_inl.txt v(ref) v(out)
 .endc
 

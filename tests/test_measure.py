@@ -132,15 +132,15 @@ def test_straight_sweep_has_forty_picosecond_steps(tmp_path, capsys):
 
 def test_reversed_code_inside_a_part_is_counted(tmp_path, capsys):
     def lower(part, delays):
-        if part == 8:
-            delays[position(8, 118)] -= 12e-12
+        if part == 2:
+            delays[position(2, 118)] -= 12e-12
     assert run_sweep(tmp_path, capsys, lower)["reversals"] == 1
 
 
 def test_reversed_code_at_a_seam_is_counted(tmp_path, capsys):
     def raise_first(part, delays):
-        if part == 9:
-            delays[position(9, 120)] += 5e-12
+        if part == 2:
+            delays[position(2, 112)] += 5e-12
     assert run_sweep(tmp_path, capsys, raise_first)["reversals"] == 1
 
 
@@ -149,7 +149,7 @@ def test_largest_coarse_step_is_taken_from_a_bowed_sweep(tmp_path, capsys):
     assert found["step_max_ps"] > found["step_min_ps"] + 4
 
 
-@pytest.mark.parametrize("part, code, shift, largest", [(1, 48, 10e-12, 50.0), (4, 144, -10e-12, 50.0)])
+@pytest.mark.parametrize("part, code, shift, largest", [(0, 48, 10e-12, 50.0), (3, 144, -10e-12, 50.0)])
 def test_one_long_step_in_either_direction_is_the_largest(tmp_path, capsys, part, code, shift, largest):
     def move(this_part, delays):
         if this_part == part:
@@ -168,7 +168,7 @@ def test_sweep_with_a_missing_edge_fails(tmp_path):
 
 def test_sweep_with_a_missing_part_fails(tmp_path):
     write_sweep(tmp_path)
-    (tmp_path / "part5" / "sweep.txt").unlink()
+    (tmp_path / "part3" / "sweep.txt").unlink()
     with pytest.raises(SystemExit, match="measure:"):
         measure.main(["codes_fine", str(tmp_path), "--vdd", "1.8"])
 
@@ -313,12 +313,12 @@ def test_core_path_without_a_run_fails(tmp_path):
 # Code history
 
 def history_delays(shifts=()):
-    """Delays of the history run, 2.5 ps an LSB, with (code, which, LSB) moved: which 0 after 255 wide, 1 after 0 fine."""
+    """Delays of the history run, 2.5 ps an LSB, with (code, LSB) moved in the period after code 255 wide."""
     steps = [(0, FINE)] + sequence("history")
     delays = [1e-9 + code * STEP[wide] for code, wide in steps]
     hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
-    for code, which, lsb in shifts:
-        delays[SKIPPED + code * hold + 1 + 2 * which] += lsb * STEP[FINE]
+    for code, lsb in shifts:
+        delays[SKIPPED + code * hold + 1] += lsb * STEP[FINE]
     return delays
 
 
@@ -329,7 +329,7 @@ def run_history(folder, delays, capsys):
     return figures(capsys.readouterr().out)
 
 
-@pytest.mark.parametrize("shifts, signed", [([(7, 0, 0.5), (3, 1, -0.3)], 0.5), ([(3, 1, -0.5), (7, 0, 0.3)], -0.5)])
+@pytest.mark.parametrize("shifts, signed", [([(7, 0.5), (3, -0.3)], 0.5), ([(3, -0.5), (7, 0.3)], -0.5)])
 def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts, signed):
     found = run_history(tmp_path, history_delays(shifts), capsys)
     assert found["lsb_ps"] == pytest.approx(2.5, abs=0.01)

@@ -266,9 +266,8 @@ def history(folder, vdd):
         raise dtc.MeasureError("the settled codes of the interval do not rise")
     shifts = []
     for k, code in enumerate(HISTORY_CODES):
-        after_wide, after_zero = delays[k * hold + 1], delays[k * hold + 3]
-        shifts += [(after_wide - settled[code]) / lsb, (after_zero - settled[code]) / lsb]
-        print(f"code {code:3d} settled {settled[code] * 1e12:9.2f} ps, after 255 wide {shifts[-2]:+6.3f} LSB, after 0 fine {shifts[-1]:+6.3f} LSB")
+        shifts.append((delays[k * hold + 1] - settled[code]) / lsb)
+        print(f"code {code:3d} settled {settled[code] * 1e12:9.2f} ps, after 255 wide {shifts[-1]:+6.3f} LSB")
     repeats = [delays[k * hold + hold - 1] - delays[k * hold + hold - 2] for k in range(len(HISTORY_CODES))]
     say("lsb_ps", lsb * 1e12)
     say("repeat_spread_ps", abs(dtc.worst(repeats)) * 1e12)

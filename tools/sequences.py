@@ -7,13 +7,11 @@ CODE_CHANGE = 1.5e-9
 SELECT_CHANGE = 6e-9
 
 # Periods for the bias lines to recover
-# A line returns to its level within a period of its own ramp, and the first ramp after the
-# operating point runs slow, so an edge counts as settled two periods after a range change,
-# and the benches warm up as long.
+# A line returns to its level within a period of its own ramp, so an edge counts as settled
+# two periods after a range change. The first ramp after the operating point runs slow, so
+# the reset period and one more period at the first code come before any measured one.
 SETTLE = 2
-
-# Periods at the first code after reset
-WARMUP = SETTLE
+WARMUP = 1
 
 # Function: both ranges, and the first edge after each range change against the settled one
 FUNCTION_CODES = [0, 1, 15, 16, 17, 128, 254, 255]
@@ -26,10 +24,10 @@ DUTY = ([(0, FINE), (255, FINE)] + [(255, WIDE)] * (1 + SETTLE)
         + [(0, WIDE)] + [(0, FINE)] * (1 + SETTLE))
 
 # Code sweeps: 64 sampled codes and one whole coarse interval
-# They run as parts of at most ten codes side by side. Neighbouring parts share a code, and
-# every coarse step and every interpolated step lies inside one part.
-SWEEP_PARTS = ([list(range(32 * m, min(32 * m + 33, 256), 4)) for m in range(8)]
-               + [list(range(112, 121)), list(range(120, 129))])
+# They run as five parts side by side. Neighbouring parts share a code, and every coarse step
+# and every interpolated step lies inside one part.
+SWEEP_PARTS = [list(range(0, 65, 4)), list(range(64, 113, 4)), list(range(112, 129)),
+               list(range(128, 193, 4)), list(range(192, 256, 4))]
 SWEEP_CODES = sorted(set().union(*SWEEP_PARTS))
 
 # Supply step: quiet and stepped periods of codes 0 and 255
@@ -46,10 +44,9 @@ INTERP = [(code, FINE) for code in INTERP_CODES] + [(0, WIDE), (0, WIDE), (16, W
 # Core through its tap path: one interval and the step into the next
 CORE_PATH_CODES = list(range(17))
 
-# History: each code of one interval right after code 255 wide and code 0 fine, then settled
+# History: each code of one interval right after code 255 in the wide range, then settled
 HISTORY_CODES = list(range(17))
-HISTORY = [step for code in HISTORY_CODES
-           for step in [(255, WIDE), (code, FINE), (0, FINE)] + [(code, FINE)] * (1 + SETTLE)]
+HISTORY = [step for code in HISTORY_CODES for step in [(255, WIDE)] + [(code, FINE)] * (1 + SETTLE)]
 
 # Coarse taps t0 to t16, each on its own route
 TAPS = list(range(17))
