@@ -90,65 +90,52 @@ and pending findings stand on the pending list.
        gate stays on the bias line.
      - ``function``, which compares the first edge after each range change with the settled repeat of the same code to within 1 LSB, at every corner in CI (under 0.5 LSB everywhere); covered
    * - F1
-     - Minimum-length slope sources copied from two small reference units gave the routes
+     - Minimum-length slope sources copied from two small reference units give the routes
        a 10.6 ps offset sigma and 11.9 LSB of tap INL.
      - tap INL
-     - Eight 7.35/1 um sources a slope control, parked between ramps, copied from two
-       0.8/1 um reference units shared by both slope controls.
-     - ``slope_match`` block run over seeds 1 to 10 at tt (note on the slope mirror mismatch,
-       sigma 0.86 ps on the version before the last) and ``tap_inl`` in CI; open, see the
-       pending list for ``tap_inl``
+     - Long sources and reference units sized with the kit's mismatch expressions.
+     - ``tap_inl`` with 10 samples in CI; open, on the pending list
    * - F2
-     - One ramp's start slowed the other through the transmission gates that joined their
-       bias lines, 3.9 to 4.4 ps at ff_hot, and ``interp_dnl`` read 0.78 LSB there.
+     - One ramp's start slows the other through the transmission gates that join their
+       bias lines, 3.9 to 4.4 ps at ff_hot, and ``interp_dnl`` reads 0.78 LSB there.
      - DNL
-     - Each line leaves the shared reference through its own kit poly resistor into its own
-       decoupling, and the sources stay parked so that a ramp draws no net charge from its
-       line.
-     - ``slope_kick`` block run, late tap with and without an edge (0.04 LSB at tt, 0.07 LSB
-       at ff_hot, note on the line kick), and ``interp`` at every corner in CI
+     - No low-impedance join between the lines, and no net charge drawn from a line at the
+       start of a ramp.
+     - ``interp`` at every corner in CI; open, on the pending list
    * - F3
-     - Edges depended on the code history by up to 1.6 LSB, and the range-change check
-       compared with the very next period only.
+     - Edges depend on the code history by up to 1.6 LSB, and the range-change check
+       compares with the very next period only.
      - misplaced edge, DNL
-     - The range-change check compares with the edge two periods later, the benches warm up
-       as long, and a history row compares each code of an interval right after code 255
-       in the wide range and after code 0 with the same code settled.
-     - ``function`` and the project's row ``history`` at every corner in CI
+     - A range-change check against a settled edge, a warm-up as long as the line
+       recovery, and a history row.
+     - ``function`` in CI, whose range-change check in this revision still compares with the
+       next period; pending
    * - F4
-     - The mux path took about 250 ps with small devices, and the tap path alone put up to
-       8.75 LSB of INL in one sample.
+     - The mux path takes about 250 ps with small devices, and one sample spreads its taps
+       from 244 to 265 ps.
      - tap INL
-     - A two-inverter tap cell, a compact gate row with short buses, the falling bus edge
-       through nfet gates, and restoring buffer and chain sized from the kit's mismatch
-       expressions.
-     - ``tap_path`` block run over seeds 1 to 10 at tt (note on the tap path, 1.09 to
-       2.30 LSB for the path alone) and ``tap_inl`` in CI; open
+     - A tap path whose every stage sees a fast edge, sized from the kit's expressions.
+     - ``tap_inl`` in CI; open
    * - F5
-     - CI took 79 minutes.
+     - CI takes 79 minutes.
      - CI time
-     - KLU, the code sweeps as parts of at most ten codes side by side, and the faults on a
-       short row of their own.
-     - the CI run's own time in the README; open while it stays over 45 minutes
+     - KLU, the code sweeps split into runs side by side, and faults on short rows.
+     - the CI run's own time in the README; open, on the pending list
    * - F6
-     - The planted faults re-ran long benches, and the pair-enable fault could not be
-       caught while ``interp_dnl`` missed.
+     - The planted faults re-run long benches, and the pair-enable fault cannot be caught
+       while ``interp_dnl`` misses.
      - CI time, faults
-     - Both circuit faults are aimed at the project's rows ``core_path`` and
-       ``core_path_dnl``, the core through its real tap select, mux and chains from
-       kit-buffered edges a coarse step apart.
-     - both faults in CI; covered
+     - Faults aimed at a short row of their own.
+     - the faults in CI; open, the pair-enable fault is a listed miss
    * - F7
-     - The supply-step figure moved by more than its margin with the solver, and the step
-       landed at e8 only.
+     - The supply-step figure moves by more than its margin with the solver, and the step
+       lands at e8 only.
      - supply sensitivity
-     - A 25 ps maximum step, which moved the figure by 0.01 % when halved, and the step
-       lands at e0, the worst of e0, e8, e16 and e24. The mirror's pfet gate is decoupled
-       to ``vdd``.
-     - ``supply_step`` in CI and the runs in the note on the supply-step landing; covered
+     - A time step under which halving moves the figure by less than a tenth of its
+       margin, the worst of four landings, and the mirror's pfet gate decoupled to ``vdd``.
+     - ``supply_step`` in CI at e8 and 50 ps; pending
    * - F8
-     - The coarse-path circuit files were written flat by a script.
+     - The coarse-path circuit files are written flat by a script.
      - readability
-     - Hand-written cells (pre-skewed inverter, line element, tap cell, select gate, mux
-       gate, mux slice, restoring buffer, slope finger, mirror unit), and no generator.
-     - the files under ``circuit/``, with no generator left; covered
+     - Hand-written hierarchical cells, and no generator.
+     - pending

@@ -62,9 +62,9 @@ Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 sel_a0 sel_a1 sel
 Xchain_a a ina vdd_chain vss chain
 Xchain_b b inb vdd_chain vss chain
 
-* Load each chain like the slope-control input
-Cload_a ina vss 30f
-Cload_b inb vss 30f
+* Load each chain with an assumed slope-control input
+Cload_a ina vss 15f
+Cload_b inb vss 15f
 
 .option reltol=1e-4 trtol=1
 

@@ -1,47 +1,0 @@
-* Slope-control bias mirror
-
-.subckt mirror_unit drain cascode source_gate vdd vss
-XMc drain cascode x vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ finger cascode scaled to the unit current
-XMb x source_gate y vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ finger source at the same length and current density
-XMs y vdd z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of the input switch
-XMr z vdd vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ replica of the range switch
-.ends mirror_unit
-
-.subckt mirror ibias iref_a icas_a iref_b icas_b vdd vss
-
-* Take the pin current
-XMn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, 20 uA
-XMn1 pg ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the pin diode to save static power
-
-* Copy it for the reference and the cascode gate
-XMp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
-XCpg vdd pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF to vdd, so a supply step moves gate and source together
-XMpa nref pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ first half of the reference current
-XMpb nref pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ second half of the reference current
-XMpca ncas pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, first half of the cascode gate current
-XMpcb ncas pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the diode, second half of the cascode gate current
-
-* Build one reference for both slope controls
-Xunit0 nref ncas nref vdd vss mirror_unit
-Xunit1 nref ncas nref vdd vss mirror_unit
-
-* Set the cascode gate
-* The long diode puts it about one saturation voltage above the source gate.
-XMcd0 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode
-XMcd1 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode
-
-* Steady the shared nodes
-XCnref vss nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1.7 pF, holds the reference against supply steps
-XCncas vss ncas vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.4 pF, same for the weak cascode diodes
-
-* Split the lines
-* No DC current flows into a line, so the resistors drop nothing. With the line capacitors
-* they set a time constant of about 0.6 us, so the charge a ramp takes from its line comes
-* back when its input falls and does not reach the other line. A line therefore reaches its
-* periodic level only microseconds after power-up.
-Xriref_a nref iref_a vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 93 kohm
-Xriref_b nref iref_b vss sky130_fd_pr__res_high_po_0p35 l=100
-Xricas_a ncas icas_a vss sky130_fd_pr__res_high_po_0p35 l=100
-Xricas_b ncas icas_b vss sky130_fd_pr__res_high_po_0p35 l=100
-
-.ends mirror

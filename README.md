@@ -75,7 +75,7 @@ Run the tests:
     make test
 
 `make test` builds the decoder's gate netlist and the bench inputs, then runs the tests
-of the measurement scripts, the code-sweep command, the bench lengths and the netlist writer. CI (`.ci/run`) runs the same, then
+of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same, then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Ports
@@ -90,53 +90,14 @@ of the measurement scripts, the code-sweep command, the bench lengths and the ne
 | `ibias` | input | 20 uA bias current into the pin; with none, `out` stays low |
 | `out` | output | rises a coded delay after `ref` rises, falls with `ref` |
 
-## Blocks
-
-Each block is one hand-written SPICE file. The small cells of a block sit in its file.
-
-| Block | File | Block bench | Notes |
-|---|---|---|---|
-| pre-skewed inverter | `circuit/psinv.spice` | `benches/blocks/line_steps.sp` | `line-element-step` |
-| delay line (line element, 11 lead-in, 32, 3 lead-out) | `circuit/line.spice` | `benches/blocks/line_steps.sp` | `line-element-step`, `line-lead-in` |
-| tap select (tap cell, select gate) | `circuit/tapsel.spice` | `benches/blocks/tap_path.sp` | `tap-path-mismatch`, `tap-path-reset` |
-| 17:2 mux (gate, slice, restoring buffer) | `circuit/mux.spice` | `benches/blocks/tap_path.sp`, `benches/blocks/coarse_path.sp` | `tap-path-mismatch`, `tap-path-reset` |
-| buffer chain | `circuit/chain.spice` | `benches/blocks/tap_path.sp` | `tap-path-mismatch` |
-| slope control (slope finger) | `circuit/slope.spice` | `benches/blocks/slope_match.sp`, `slope_kick.sp`, `slope_headroom.sp` | `slope-source-turn-on`, `slope-line-kick`, `slope-cascode-bias` |
-| bias mirror (mirror unit) | `circuit/mirror.spice` | `benches/blocks/slope_match.sp`, `slope_headroom.sp` | `slope-mirror-mismatch`, `slope-cascode-bias` |
-| interpolator cell | `circuit/picell.spice` | `benches/blocks/core_interp.sp` | `interp-cell-threshold` |
-| interpolator and output stage | `circuit/interp.spice` | `benches/blocks/core_interp.sp` | `interp-boundary-step` |
-| core (the drawn block) | `circuit/core.spice` | `core_interp.sp`, `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `layout-*` |
-| reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | |
-| supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp` | |
-| top | `circuit/sumskew.spice` | `benches/function.sp` | `bench-*` |
-| decoder | `logic/decoder.sv` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp` | `decoder-*` |
-
-The notes are in `doc/notes/`. The block benches run with `tools/simulate DECK CORNER [SEED]`
-outside CI.
-
-## Layout
-
-`layout/core.py` draws the core from the kit's layers with klayout.db
-(`$PYTHON_EXE layout/core.py`, GDS in `build/layout/`). It draws the interpolator cell, the
-interpolator with its 32 cells alternating a and b between two end dummies, and, from the
-schematics, the slope fingers and mirror devices. It does not yet draw the kit poly
-resistors that split the slope controls' bias lines, so the present `sumskew_core` is not
-drawn and no configuration checks a layout in CI. With the mirror of an earlier revision
-the script drew the whole core clean in the kit's KLayout deck and in Magic, matched by
-netgen, at 14,472 um2 (interpolator 1,084 um2, cell 15.1 um2); extracted, its DNL missed
-the limit at ff_hot (0.53 LSB), because the slope outputs carry 86 fF of wire against the
-8 fF estimate. These figures are from `signoff run --only drc,lvs,pex` and the core block
-bench on a trial configuration outside CI, and are recorded in the layout notes.
-
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one SPICE file a block, and the top `sumskew.spice` |
-| `layout/` | the klayout.db script of the core |
+| `circuit/` | one SPICE subcircuit a block, and the top `sumskew.spice` |
 | `logic/` | the decoder in SystemVerilog and its Yosys script |
 | `benches/` | the ngspice benches that `signoff` runs, and block benches under `blocks/` |
-| `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer |
+| `tools/` | bench inputs, delay measurement, the decoder's SPICE netlist writer |
 | `tests/` | tests of the tools, planted faults under `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table and the design notes |

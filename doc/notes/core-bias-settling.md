@@ -19,16 +19,3 @@ The core benches run four periods at a fixed code before they measure. With that
 interpolated steps at tt read within 0.25 LSB. Note that the first few edges after `ibias` is
 turned on land a few picoseconds early or late, and whole-circuit benches should allow for the
 same settling before they measure.
-
-## Long sources and split lines
-
-Since the slope controls have long sources, parked source nodes and lines split from the
-shared reference by 93 kohm resistors, the operating point starts each line at the level it
-holds between ramps, and each ramp's charge returns when its input falls. In
-`benches/blocks/slope_kick.sp` fed through the package model (tt, no seed, schematic) the
-line level before a ramp moved by 0.3 mV over the first five periods, and the first ramp
-after the operating point was about 35 ps slower than the sixth, because its cascode node
-starts from the operating point instead of the level a previous ramp leaves. The warm-up
-periods of the benches cover that first ramp. What remains is a slow approach to the
-periodic level with a time constant of about 0.6 us, too slow to move neighbouring codes
-apart.

@@ -25,9 +25,9 @@ devices also match better. A pre-skew length of 0.27 um gives 57 to 58 ps at ss_
 
 The sizes were tried on a 30-element study line, with every element output loaded by a
 tap buffer (0.84/1.26 um) with 5 fF on its output and 1 fF of wire. The step is the mean
-of elements 12 to 26. The first finished-line row is the line in
-`benches/blocks/coarse_path.sp`, with every wire estimate at 0.08 fF/um and the first
-cut's tap select, mux and chains.
+of elements 12 to 26. The last row is the finished line in
+`benches/blocks/coarse_path.sp`, with every wire estimate and the real tap select, mux
+and chains.
 
 | Main pair length (um) | Pre-skew length (um) | ss_cold (ps) | tt (ps) | ff_hot (ps) |
 |---|---|---|---|---|
@@ -39,16 +39,8 @@ cut's tap select, mux and chains.
 | 0.15 | 0.27 | 57.4 | 41.2 | 33.3 |
 | 0.15 | 0.30 | 63.7 | | |
 | 0.15 | 0.27, finished line | 57.7 | 41.3 | 33.4 |
-| 0.15 | 0.27, finished line with the two-stage tap cell | 58.9 | 42.1 | |
 
 Lengthening every device can give the same step, but the wavefront then settles more
 slowly after the line input. Eleven elements in, the study line's step was still 0.95 ps
 off its mean with every device at 0.25 um, against 0.2 ps with only the pre-skew pairs
 at 0.25 um, so the main pair stayed at 0.15 um.
-
-The last row (schematic, nominal devices) has every wire estimate at 0.1 fF/um and the
-two-stage tap cell of the note on the tap path, whose input pair has the same gate width
-as the tap buffer before it. The ss_cold figure is the mean of the 32 steps in
-`benches/blocks/line_steps.sp` (58.93 ps, 58.83 to 59.07 ps, the same to 0.01 ps at a 25
-ps time step), and the tt figure the mean of e0 to e16 in `benches/blocks/tap_path.sp`
-(42.06 ps). The first step at ss_cold is now 0.014 LSB from the mean.

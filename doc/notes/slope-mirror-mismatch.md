@@ -63,36 +63,3 @@ then take several times longer to settle than the four warm-up periods of the be
 Note that the shared reference is still two 0.42/0.15 um units, so the ramp rate of both
 slope controls together varies from sample to sample (the delay with every pair on a read
 670 to 1081 ps).
-
-## Long sources
-
-The fingers were then rebuilt with 7.35/1 um sources and the shared reference with two 0.8/1
-um units at the same current density. The area comes from the kit's threshold sigma (10.8 mV
-at 2.1/0.15 um, about 6 mV um) for an a-to-b offset of 1.5 ps sigma or less. The transmission
-gates gave way to long poly resistors, and each line carries about 6.6 pF (see the notes on
-long current sources and on one ramp's start). `slope_match` now drives both routes through
-the real buffer chain and also prints the chains' own offset (`chain_offset_ps`, the
-difference of the two chain delays).
-
-| Seed (tt_mm) | delay_a_ps | ab_offset_ps | chain_offset_ps |
-|---|---|---|---|
-| 1 | 686.3 | 0.70 | 0.10 |
-| 2 | 673.3 | -0.35 | -0.19 |
-| 3 | 667.5 | 2.01 | 1.33 |
-| 4 | 686.6 | 1.39 | -0.24 |
-| 5 | 697.0 | -0.27 | 0.46 |
-| 6 | 728.8 | -0.28 | 0.99 |
-| 7 | 671.1 | -0.68 | -0.80 |
-| 8 | 753.8 | -0.20 | -1.05 |
-| 9 | 679.0 | 0.58 | 0.26 |
-| 10 | 705.4 | 0.39 | 0.42 |
-
-Over seeds 1 to 10 the a-to-b offset has a mean of 0.33 ps, a sigma of 0.86 ps and a worst
-case of 2.01 ps, which meets the aim of 1.5 ps sigma. Without the chains' share (the
-difference of the two columns) the sigma is 0.8 ps. The delay with every pair on a spreads
-from 668 to 754 ps, against 670 to 1081 ps before. These runs were made on the version with
-dummy source gates and 1 kohm splits, which has the same sources and reference as the
-circuit now.
-On the circuit as it stands (no dummies, 93 kohm splits) seeds 1 and 2 read 0.80 and
--1.25 ps (the chains' share 0.11 and -0.17 ps, the slope controls' own share -0.01 and
--0.74 ps, each ramp timed while it carries the cells). Seeds 3 to 10 were not run again.
