@@ -52,7 +52,7 @@ clean:
 	rm -rf build
 
 # Bench inputs
-BENCH_INPUTS := $(foreach name,function duty codes_fine codes_wide supply_step power interp tap_inl,build/benches/$(name)_stimulus.spice)
+BENCH_INPUTS := $(foreach name,function duty supply_step power interp tap_inl core_path history,build/benches/$(name)_stimulus.spice)
 benches: $(BENCH_INPUTS)
 all: benches
 

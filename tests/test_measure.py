@@ -9,7 +9,7 @@ sys.path[:0] = [str(Path(__file__).parent), str(Path(__file__).parents[1] / "too
 
 import measure  # noqa: E402
 import waves  # noqa: E402
-from sequences import FINE, WARMUP, sequence  # noqa: E402
+from sequences import FINE, SETTLE, SWEEP_PARTS, WARMUP, WIDE, sequence  # noqa: E402
 
 SKIPPED = 1 + WARMUP
 
@@ -54,20 +54,27 @@ def test_edge_a_coarse_step_off_is_misplaced(tmp_path, capsys):
 
 @pytest.mark.parametrize("lsb, errors", [(2.0, 1), (-2.0, 1), (0.5, 0)])
 def test_first_edge_after_a_range_change_is_held_to_one_lsb(tmp_path, capsys, lsb, errors):
-    period = len(sequence("function")) - 1
-    write_function(tmp_path, function_delays(shift=(period, lsb * STEP[FINE])))
+    first = len(sequence("function")) - SETTLE
+    write_function(tmp_path, function_delays(shift=(first, lsb * STEP[FINE])))
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])
     assert figures(capsys.readouterr().out)["errors"] == errors
 
 
-def test_slow_drift_is_not_taken_for_a_range_change_error(tmp_path, capsys):
+def test_recovery_longer_than_a_period_is_an_error(tmp_path, capsys):
     delays = function_delays()
-    last = len(delays) - 1
-    delays[last - 1] += 2 * STEP[FINE]
-    delays[last] += 2 * STEP[FINE]
+    first = len(delays) - 1 - SETTLE
+    delays[first] += 2 * STEP[FINE]
+    delays[first + 1] += 2 * STEP[FINE]
     write_function(tmp_path, delays)
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])
-    assert figures(capsys.readouterr().out)["errors"] == 0
+    assert figures(capsys.readouterr().out)["errors"] == 1
+
+
+def test_range_change_with_a_short_hold_fails():
+    steps = [(0, FINE), (0, WIDE)] + [(0, WIDE)] * (SETTLE - 1) + [(4, WIDE)]
+    found = [measure.dtc.Period(0.0, 5e-9, 10e-9, [1e-9], [5.1e-9])] * len(steps)
+    with pytest.raises(measure.dtc.MeasureError, match="held"):
+        measure.settled_repeat(steps, found, 1)
 
 
 def test_output_pulse_with_no_bias_is_an_error(tmp_path, capsys):
@@ -89,44 +96,80 @@ def test_short_run_fails(tmp_path):
 
 # Code sweeps
 
-def sweep_delays(bow=0.0):
-    """Delays of a macro over the fine sweep, 40 ps a coarse step, with a bow of the given size at mid-range."""
-    steps = [(0, FINE)] + sequence("codes_fine")
+def sweep_delays(part, bow=0.0):
+    """Delays of a macro over one part of the fine sweep, 40 ps a coarse step, with a bow of the given size at mid-range."""
+    steps = [(0, FINE)] + sequence("codes_fine", part)
     return [1e-9 + code * 2.5e-12 + bow * code * (255 - code) / 128 ** 2 for code, _ in steps]
 
 
-def run_sweep(folder, delays, capsys):
-    time, ref, out = waves.run(delays)
-    waves.write(folder / "codes_fine.txt", time, {"v(ref)": ref, "v(out)": out})
+def write_sweep(folder, change=None, bow=0.0):
+    """Every part of a sweep, with change(part, delays) applied to each part's delays."""
+    for part in range(len(SWEEP_PARTS)):
+        delays = sweep_delays(part, bow)
+        if change:
+            change(part, delays)
+        time, ref, out = waves.run(delays)
+        (folder / f"part{part}").mkdir()
+        waves.write(folder / f"part{part}" / "sweep.txt", time, {"v(ref)": ref, "v(out)": out})
+
+
+def run_sweep(folder, capsys, change=None, bow=0.0):
+    write_sweep(folder, change, bow)
     measure.main(["codes_fine", str(folder), "--vdd", "1.8"])
     return figures(capsys.readouterr().out)
 
 
+def position(part, code):
+    return SKIPPED + SWEEP_PARTS[part].index(code)
+
+
 def test_straight_sweep_has_forty_picosecond_steps(tmp_path, capsys):
-    found = run_sweep(tmp_path, sweep_delays(), capsys)
+    found = run_sweep(tmp_path, capsys)
     assert found["reversals"] == 0
     assert found["step_max_ps"] == pytest.approx(40.0, abs=0.05)
-    assert found["span_ps"] == pytest.approx(630.0, abs=0.1)
+    assert found["span_0_to_240_ps"] == pytest.approx(600.0, abs=0.1)
 
 
-def test_reversed_code_is_counted(tmp_path, capsys):
-    delays = sweep_delays()
-    position = SKIPPED + sequence("codes_fine")[WARMUP:].index((120, FINE))
-    delays[position] -= 12e-12
-    assert run_sweep(tmp_path, delays, capsys)["reversals"] == 1
+def test_reversed_code_inside_a_part_is_counted(tmp_path, capsys):
+    def lower(part, delays):
+        if part == 2:
+            delays[position(2, 118)] -= 12e-12
+    assert run_sweep(tmp_path, capsys, lower)["reversals"] == 1
+
+
+def test_reversed_code_at_a_seam_is_counted(tmp_path, capsys):
+    def raise_first(part, delays):
+        if part == 2:
+            delays[position(2, 112)] += 5e-12
+    assert run_sweep(tmp_path, capsys, raise_first)["reversals"] == 1
 
 
 def test_largest_coarse_step_is_taken_from_a_bowed_sweep(tmp_path, capsys):
-    found = run_sweep(tmp_path, sweep_delays(bow=20e-12), capsys)
+    found = run_sweep(tmp_path, capsys, bow=20e-12)
     assert found["step_max_ps"] > found["step_min_ps"] + 4
 
 
+@pytest.mark.parametrize("part, code, shift, largest", [(0, 48, 10e-12, 50.0), (3, 144, -10e-12, 50.0)])
+def test_one_long_step_in_either_direction_is_the_largest(tmp_path, capsys, part, code, shift, largest):
+    def move(this_part, delays):
+        if this_part == part:
+            delays[position(part, code)] += shift
+    assert run_sweep(tmp_path, capsys, move)["step_max_ps"] == pytest.approx(largest, abs=0.05)
+
+
 def test_sweep_with_a_missing_edge_fails(tmp_path):
-    delays = sweep_delays()
-    delays[10] = None
-    time, ref, out = waves.run(delays)
-    waves.write(tmp_path / "codes_fine.txt", time, {"v(ref)": ref, "v(out)": out})
+    def drop(part, delays):
+        if part == 2:
+            delays[SKIPPED + 3] = None
+    write_sweep(tmp_path, drop)
     with pytest.raises(SystemExit, match="no single output edge"):
+        measure.main(["codes_fine", str(tmp_path), "--vdd", "1.8"])
+
+
+def test_sweep_with_a_missing_part_fails(tmp_path):
+    write_sweep(tmp_path)
+    (tmp_path / "part3" / "sweep.txt").unlink()
+    with pytest.raises(SystemExit, match="measure:"):
         measure.main(["codes_fine", str(tmp_path), "--vdd", "1.8"])
 
 
@@ -221,3 +264,93 @@ def test_duty_run_holds_the_first_wide_edge_to_one_lsb(tmp_path, capsys, lsb, er
     waves.write(tmp_path / "duty.txt", time, {"v(ref)": ref, "v(out)": out})
     measure.main(["duty", str(tmp_path), "--vdd", "1.8"])
     assert figures(capsys.readouterr().out)["errors"] == errors
+
+
+# Core through its tap path
+
+def core_path_delays():
+    steps = [(0, FINE)] + sequence("core_path")
+    return [1e-9 + code * 2.5e-12 for code, _ in steps]
+
+
+def run_core_path(folder, delays, capsys):
+    time, ref, out = waves.run(delays)
+    waves.write(folder / "core_path.txt", time, {"v(ref)": ref, "v(out)": out})
+    measure.main(["core_path", str(folder), "--vdd", "1.8"])
+    return figures(capsys.readouterr().out)
+
+
+def test_straight_core_path_has_no_error(tmp_path, capsys):
+    found = run_core_path(tmp_path, core_path_delays(), capsys)
+    assert found["errors"] == 0
+    assert found["dnl_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("code, shift, dnl", [(5, 1.25e-12, 0.5), (9, -1.25e-12, 0.5)])
+def test_core_path_dnl_of_a_moved_code(tmp_path, capsys, code, shift, dnl):
+    delays = core_path_delays()
+    delays[SKIPPED + code] += shift
+    found = run_core_path(tmp_path, delays, capsys)
+    assert found["errors"] == 0
+    assert found["dnl_lsb"] == pytest.approx(dnl, abs=0.02)
+
+
+def test_core_path_counts_a_falling_step_and_a_missing_edge(tmp_path, capsys):
+    delays = core_path_delays()
+    delays[SKIPPED + 6] -= 5e-12
+    delays[SKIPPED + 12] = None
+    found = run_core_path(tmp_path, delays, capsys)
+    assert found["errors"] == 2
+    assert "dnl_lsb" not in found
+
+
+def test_core_path_without_a_run_fails(tmp_path):
+    (tmp_path / "core_path.txt").write_text("time v(ref)\n0 0\n")
+    with pytest.raises(SystemExit, match="measure:"):
+        measure.main(["core_path", str(tmp_path), "--vdd", "1.8"])
+
+
+# Code history
+
+def history_delays(shifts=()):
+    """Delays of the history run, 2.5 ps an LSB, with (code, LSB) moved in the period after code 255 wide."""
+    steps = [(0, FINE)] + sequence("history")
+    delays = [1e-9 + code * STEP[wide] for code, wide in steps]
+    hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
+    for code, lsb in shifts:
+        delays[SKIPPED + code * hold + 1] += lsb * STEP[FINE]
+    return delays
+
+
+def run_history(folder, delays, capsys):
+    time, ref, out = waves.run(delays)
+    waves.write(folder / "history.txt", time, {"v(ref)": ref, "v(out)": out})
+    measure.main(["history", str(folder), "--vdd", "1.8"])
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("shifts, signed", [([(7, 0.5), (3, -0.3)], 0.5), ([(3, -0.5), (7, 0.3)], -0.5)])
+def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts, signed):
+    found = run_history(tmp_path, history_delays(shifts), capsys)
+    assert found["lsb_ps"] == pytest.approx(2.5, abs=0.01)
+    assert found["shift_signed_lsb"] == pytest.approx(signed, abs=0.02)
+    assert found["shift_lsb"] == pytest.approx(abs(signed), abs=0.02)
+    assert found["repeat_spread_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_history_reports_the_spread_of_settled_repeats(tmp_path, capsys):
+    delays = history_delays()
+    hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
+    delays[SKIPPED + 5 * hold + hold - 1] += 0.3e-12
+    delays[SKIPPED + 9 * hold + hold - 2] += 0.2e-12
+    found = run_history(tmp_path, delays, capsys)
+    assert found["repeat_spread_ps"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_history_with_a_missing_edge_fails(tmp_path):
+    delays = history_delays()
+    delays[SKIPPED + 20] = None
+    time, ref, out = waves.run(delays)
+    waves.write(tmp_path / "history.txt", time, {"v(ref)": ref, "v(out)": out})
+    with pytest.raises(SystemExit, match="no single output edge"):
+        measure.main(["history", str(tmp_path), "--vdd", "1.8"])

@@ -10,10 +10,12 @@ def square(edges, end, step=5e-12):
     for rise, fall in edges:
         corners += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
     corners.append((end, 0.0))
-    time, volts, t = [], [], 0.0
+    time, volts, t, k = [], [], 0.0, 0
     while t <= end:
+        while k + 2 < len(corners) and corners[k + 1][0] < t:
+            k += 1
         time.append(t)
-        volts.append(level(corners, t))
+        volts.append(level(corners[k:], t))
         t += step
     return time, volts
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import dtc
-from sequences import FINE, INTERP, INTERP_CODES, WARMUP, WIDE, sequence
+from sequences import FINE, HISTORY, HISTORY_CODES, INTERP, INTERP_CODES, SETTLE, SWEEP_PARTS, WARMUP, WIDE, sequence
 
 MISPLACED_LSB = 8
 RANGE_CHANGE_LSB = 1
@@ -23,9 +23,9 @@ def note(text):
     print(f"measure: {text}", file=sys.stderr)
 
 
-def measured_periods(path, name, vdd, columns=None):
+def measured_periods(path, name, vdd, columns=None, part=None):
     """The measured periods of a run and their steps, after the reset and warm-up periods."""
-    steps = [(0, FINE)] + sequence(name)
+    steps = [(0, FINE)] + sequence(name, part)
     columns = columns or dtc.read_wrdata(path, ["v(ref)", "v(out)"])
     found = dtc.periods(columns["time"], columns["v(ref)"], columns["v(out)"], vdd)
     if len(found) < len(steps):
@@ -34,10 +34,14 @@ def measured_periods(path, name, vdd, columns=None):
 
 
 def settled_delays(steps, found):
-    """{(code, range): delay} of the periods whose range was already set a period before."""
+    """{(code, range): delay} of the first period of each step whose range has held for SETTLE periods.
+
+    The warm-up before the measured periods runs at the range of the first step.
+    """
     delays = {}
     for k, ((code, wide), period) in enumerate(zip(steps, found)):
-        if (k == 0 or steps[k - 1][1] == wide) and math.isfinite(period.delay):
+        held = all(steps[j][1] == wide for j in range(max(k - SETTLE, 0), k))
+        if held and math.isfinite(period.delay):
             delays.setdefault((code, wide), period.delay)
     return delays
 
@@ -70,14 +74,13 @@ def function_errors(steps, found):
 
 
 def settled_repeat(steps, found, k):
-    """The delay of the next period that repeats step k once its range has settled, else of the first such period."""
-    for later in range(k + 1, len(steps)):
-        if steps[later] == steps[k] and steps[later - 1][1] == steps[k][1] and math.isfinite(found[later].delay):
-            return found[later].delay
-    settled = settled_delays(steps, found)
-    if steps[k] not in settled:
-        raise dtc.MeasureError(f"period {k} follows a range change, and no settled period repeats its code")
-    return settled[steps[k]]
+    """The delay of the last period that holds step k, which must hold it for SETTLE periods after k."""
+    end = k
+    while end + 1 < len(steps) and steps[end + 1] == steps[k]:
+        end += 1
+    if end - k < SETTLE:
+        raise dtc.MeasureError(f"period {k} follows a range change, and its code is held {end - k} periods after it where {SETTLE} settle the lines")
+    return found[end].delay
 
 
 def unbiased_errors(path, vdd):
@@ -131,21 +134,33 @@ def first_delays(steps, found):
     return delays
 
 
+def sweep_parts(folder, vdd, name):
+    """{code: delay}, code steps that fall and coarse steps of a code sweep run in folders part0, part1 and so on."""
+    delay_of_code, reversals, steps_found = {}, 0, []
+    for part in range(len(SWEEP_PARTS)):
+        steps, found = measured_periods(folder / f"part{part}" / "sweep.txt", name, vdd, part=part)
+        faults = [(k, fault) for k, period in enumerate(found) if (fault := dtc.edge_faults(period))]
+        if faults:
+            raise dtc.MeasureError(f"part {part}: {len(faults)} periods have no single output edge, the first period {faults[0][0]}: {faults[0][1]}")
+        delays = first_delays(steps, found)
+        codes = sorted(delays)
+        reversals += dtc.reversals([delays[code] for code in codes])
+        steps_found += dtc.coarse_steps(delays)
+        for code in codes:
+            delay_of_code.setdefault(code, delays[code])
+    if len(steps_found) != 15:
+        raise dtc.MeasureError(f"the parts hold {len(steps_found)} coarse steps where the sweep has 15")
+    return delay_of_code, reversals, steps_found
+
+
 def sweep(folder, vdd, name):
-    steps, found = measured_periods(folder / f"{name}.txt", name, vdd)
-    faults = [(k, fault) for k, period in enumerate(found) if (fault := dtc.edge_faults(period))]
-    if faults:
-        raise dtc.MeasureError(f"{len(faults)} periods have no single output edge, the first period {faults[0][0]}: {faults[0][1]}")
-    delay_of_code = first_delays(steps, found)
-    codes = sorted(delay_of_code)
-    delays = [delay_of_code[code] for code in codes]
-    for code, delay in zip(codes, delays):
-        print(f"code {code:3d} delay {delay * 1e12:9.2f} ps")
-    say("reversals", dtc.reversals(delays))
-    steps_found = dtc.coarse_steps(delay_of_code)
+    delay_of_code, reversals, steps_found = sweep_parts(folder, vdd, name)
+    for code in sorted(delay_of_code):
+        print(f"code {code:3d} delay {delay_of_code[code] * 1e12:9.2f} ps")
+    say("reversals", reversals)
     say("step_max_ps", max(steps_found) * 1e12)
     say("step_min_ps", min(steps_found) * 1e12)
-    say("span_ps", (delays[-1] - delays[0]) * 1e12)
+    say("span_0_to_240_ps", sum(steps_found) * 1e12)
 
 
 # Supply step
@@ -214,6 +229,52 @@ def early_voltage(time, columns, period, vdd, names):
     return columns[early][k - 1] + share * (columns[early][k] - columns[early][k - 1])
 
 
+# Core through its tap path
+
+def core_path(folder, vdd):
+    steps, found = measured_periods(folder / "core_path.txt", "core_path", vdd)
+    errors = 0
+    for k, ((code, _), period) in enumerate(zip(steps, found)):
+        if fault := dtc.edge_faults(period):
+            errors += 1
+            note(f"period {k} (code {code}): {fault}")
+    delays = [period.delay for period in found]
+    for (code, _), delay in zip(steps, delays):
+        print(f"code {code:3d} delay {delay * 1e12:9.2f} ps")
+    finite = [delay for delay in delays if math.isfinite(delay)]
+    reversals = dtc.reversals(finite)
+    say("errors", errors + reversals)
+    say("reversals", reversals)
+    if len(finite) == len(delays) and delays[-1] > delays[0]:
+        say("dnl_lsb", abs(dtc.worst(dtc.dnl_lsb(delays))))
+    else:
+        note("no DNL, because the interval has a missing edge or does not rise")
+
+
+# Code history
+
+def history(folder, vdd):
+    steps, found = measured_periods(folder / "history.txt", "history", vdd)
+    hold = len(HISTORY) // len(HISTORY_CODES)
+    faults = [(k, fault) for k, period in enumerate(found) if (fault := dtc.edge_faults(period))]
+    if faults:
+        raise dtc.MeasureError(f"{len(faults)} periods have no single output edge, the first period {faults[0][0]}: {faults[0][1]}")
+    delays = [period.delay for period in found]
+    settled = {code: delays[k * hold + hold - 1] for k, code in enumerate(HISTORY_CODES)}
+    lsb = (settled[HISTORY_CODES[-1]] - settled[HISTORY_CODES[0]]) / (HISTORY_CODES[-1] - HISTORY_CODES[0])
+    if lsb <= 0:
+        raise dtc.MeasureError("the settled codes of the interval do not rise")
+    shifts = []
+    for k, code in enumerate(HISTORY_CODES):
+        shifts.append((delays[k * hold + 1] - settled[code]) / lsb)
+        print(f"code {code:3d} settled {settled[code] * 1e12:9.2f} ps, after 255 wide {shifts[-1]:+6.3f} LSB")
+    repeats = [delays[k * hold + hold - 1] - delays[k * hold + hold - 2] for k in range(len(HISTORY_CODES))]
+    say("lsb_ps", lsb * 1e12)
+    say("repeat_spread_ps", abs(dtc.worst(repeats)) * 1e12)
+    say("shift_signed_lsb", dtc.worst(shifts))
+    say("shift_lsb", abs(dtc.worst(shifts)))
+
+
 # Coarse taps
 
 def tap_inl(folder, vdd):
@@ -233,7 +294,7 @@ def tap_inl(folder, vdd):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Print the figures of a bench run.")
-    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl"])
+    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl", "core_path", "history"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(arguments)
@@ -247,7 +308,9 @@ def main(arguments):
          "codes_wide": lambda: sweep(folder, options.vdd, "codes_wide"),
          "supply_step": lambda: supply_step(folder, options.vdd),
          "interp": lambda: interp(folder, options.vdd),
-         "tap_inl": lambda: tap_inl(folder, options.vdd)}[options.bench]()
+         "tap_inl": lambda: tap_inl(folder, options.vdd),
+         "core_path": lambda: core_path(folder, options.vdd),
+         "history": lambda: history(folder, options.vdd)}[options.bench]()
     except dtc.MeasureError as error:
         sys.exit(f"measure: {error}")
 

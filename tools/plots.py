@@ -18,8 +18,8 @@ CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 def sweep_delays(folder, name, vdd):
     """{code: delay in ns} of a code sweep run."""
-    steps, found = measure.measured_periods(folder / f"{name}.txt", name, vdd)
-    return {code: delay * 1e9 for code, delay in measure.first_delays(steps, found).items()}
+    delay_of_code, _, _ = measure.sweep_parts(folder, vdd, name)
+    return {code: delay * 1e9 for code, delay in delay_of_code.items()}
 
 
 def delay_curve(runs, out):
@@ -28,7 +28,7 @@ def delay_curve(runs, out):
     for corner, vdd in CORNERS.items():
         for name, style in (("codes_fine", "-"), ("codes_wide", "--")):
             folder = runs / name / corner
-            if not (folder / f"{name}.txt").exists():
+            if not (folder / "part0" / "sweep.txt").exists():
                 print(f"plots: no {name} run at {corner}, left out")
                 continue
             delays = sweep_delays(folder, name, vdd)

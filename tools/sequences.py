@@ -6,20 +6,29 @@ REF_START = 2e-9
 CODE_CHANGE = 1.5e-9
 SELECT_CHANGE = 6e-9
 
-# Periods at code 0 after reset, while the bias lines reach their switching average
-WARMUP = 3
+# Periods for the bias lines to recover
+# A line returns to its level within a period of its own ramp, so an edge counts as settled
+# two periods after a range change. The first ramp after the operating point runs slow, so
+# the reset period and one more period at the first code come before any measured one.
+SETTLE = 2
+WARMUP = 1
 
-# Function: both ranges, and the first edge after each range change beside a settled one
+# Function: both ranges, and the first edge after each range change against the settled one
 FUNCTION_CODES = [0, 1, 15, 16, 17, 128, 254, 255]
 FUNCTION = ([(code, FINE) for code in FUNCTION_CODES]
-            + [(0, WIDE)] + [(code, WIDE) for code in FUNCTION_CODES]
-            + [(255, FINE), (255, FINE)])
+            + [(0, WIDE)] * (1 + SETTLE) + [(code, WIDE) for code in FUNCTION_CODES[1:]]
+            + [(255, FINE)] * (1 + SETTLE))
 
 # Duty limits: both ends of each range, each code first after a range change and then settled
-DUTY = [(0, FINE), (255, FINE), (255, WIDE), (255, WIDE), (0, WIDE), (0, FINE), (0, FINE)]
+DUTY = ([(0, FINE), (255, FINE)] + [(255, WIDE)] * (1 + SETTLE)
+        + [(0, WIDE)] + [(0, FINE)] * (1 + SETTLE))
 
 # Code sweeps: 64 sampled codes and one whole coarse interval
-SWEEP_CODES = sorted(set(range(0, 256, 4)) | set(range(113, 128)))
+# They run as five parts side by side. Neighbouring parts share a code, and every coarse step
+# and every interpolated step lies inside one part.
+SWEEP_PARTS = [list(range(0, 65, 4)), list(range(64, 113, 4)), list(range(112, 129)),
+               list(range(128, 193, 4)), list(range(192, 256, 4))]
+SWEEP_CODES = sorted(set().union(*SWEEP_PARTS))
 
 # Supply step: quiet and stepped periods of codes 0 and 255
 SUPPLY_STEP_CODES = [0, 255, 0, 255, 0, 255]
@@ -32,34 +41,45 @@ POWER_CODES = [17 * k for k in range(16)]
 INTERP_CODES = list(range(0, 33))
 INTERP = [(code, FINE) for code in INTERP_CODES] + [(0, WIDE), (0, WIDE), (16, WIDE)]
 
+# Core through its tap path: one interval and the step into the next
+CORE_PATH_CODES = list(range(17))
+
+# History: each code of one interval right after code 255 in the wide range, then settled
+HISTORY_CODES = list(range(17))
+HISTORY = [step for code in HISTORY_CODES for step in [(255, WIDE)] + [(code, FINE)] * (1 + SETTLE)]
+
 # Coarse taps t0 to t16, each on its own route
 TAPS = list(range(17))
 
 
-def sequence(name):
+def sequence(name, part=None):
     """(code, range) for each period after the first, which runs at the reset code 0 in the fine range.
 
     The first WARMUP steps repeat the first measured step. The tap sequence gives ("tap", k) instead,
     for benches that drive the selects of tap k directly.
     """
-    steps = measured(name)
+    steps = measured(name, part)
     return steps[:1] * WARMUP + steps
 
 
-def measured(name):
-    """The steps of a sequence that are measured."""
+def measured(name, part=None):
+    """The steps of a sequence that are measured, for a code sweep those of one part."""
+    if name in ("codes_fine", "codes_wide"):
+        if part not in range(len(SWEEP_PARTS)):
+            raise KeyError(f"no part {part} of {name}")
+        return [(code, FINE if name == "codes_fine" else WIDE) for code in SWEEP_PARTS[part]]
     if name == "function":
         return FUNCTION
     if name == "duty":
         return DUTY
-    if name == "codes_fine":
-        return [(code, FINE) for code in SWEEP_CODES]
-    if name == "codes_wide":
-        return [(code, WIDE) for code in SWEEP_CODES]
     if name == "supply_step":
         return [(code, FINE) for code in SUPPLY_STEP_CODES]
     if name == "interp":
         return INTERP
+    if name == "core_path":
+        return [(code, FINE) for code in CORE_PATH_CODES]
+    if name == "history":
+        return HISTORY
     if name == "tap_inl":
         return [("tap", k) for k in TAPS]
     if name == "power":

@@ -4,10 +4,10 @@
 import sys
 
 from decode import decode, tap
-from sequences import CODE_CHANGE, PERIOD, REF_START, SELECT_CHANGE, sequence
+from sequences import CODE_CHANGE, PERIOD, REF_START, SELECT_CHANGE, WARMUP, sequence
 
 EDGE = 100e-12
-DIRECT = ("interp", "tap_inl")
+DIRECT = ("interp", "tap_inl", "core_path", "history")
 SOURCE_OHMS = 500
 
 
@@ -20,11 +20,12 @@ def pwl(levels, times):
     return " ".join(f"{time * 1e9:.4f}n {{{level}*vdd}}" for time, level in points)
 
 
-def sources(name):
+def sources(name, part=None):
     """Kit-buffered code, range and reset inputs of the macro for the named sequence."""
-    steps = [(0, 0)] + sequence(name)
+    steps = [(0, 0)] + sequence(name, part)
     times = [0.0] + [REF_START + (period - 1) * PERIOD + CODE_CHANGE for period in range(1, len(steps))]
-    lines = [f"* Inputs of the {name} bench, written by tools/stimulus.py", f".param periods={len(steps)}"]
+    title = name if part is None else f"{name} part {part}"
+    lines = [f"* Inputs of the {title} bench, written by tools/stimulus.py", f".param periods={len(steps)} warmup={WARMUP}"]
 
     # Drive each code bit and the range
     for bit in range(8):
@@ -42,17 +43,17 @@ def sources(name):
     return "\n".join(lines) + "\n"
 
 
-def direct_sources(name):
+def direct_sources(name, part=None):
     """Select, range and pair-enable lines of the analog path, driven from sources through their own impedance.
 
     The lines change 1 ns after the falling reference edge, as the decoder's outputs would, so that
     no select moves while a timed edge is in flight.
     """
-    steps = sequence(name)
+    steps = sequence(name, part)
     levels = [tap(k) if kind == "tap" else decode(kind, k) for kind, k in steps]
     steps_levels = [levels[0]] + levels
     times = [0.0] + [REF_START + (period - 1) * PERIOD + SELECT_CHANGE for period in range(1, len(steps_levels))]
-    lines = [f"* Select lines of the {name} bench, written by tools/stimulus.py", f".param periods={len(steps_levels)}"]
+    lines = [f"* Select lines of the {name} bench, written by tools/stimulus.py", f".param periods={len(steps_levels)} warmup={WARMUP}"]
     for line in levels[0]:
         lines += [f"V{line} {line}_source 0 pwl({pwl([step[line] for step in steps_levels], times)})",
                   f"R{line} {line}_source {line} {SOURCE_OHMS}"]

@@ -8,6 +8,7 @@
 .param enable_first={vdd*(1-early_b)} enable_last={vdd*early_b}
 
 .include $ROOT/circuit/slope.spice
+.include $ROOT/circuit/mirror.spice
 .include $ROOT/circuit/picell.spice
 .include $ROOT/circuit/interp.spice
 .include $ROOT/circuit/core.spice

@@ -6,6 +6,7 @@
 .param delay_a=0 delay_b={step}
 
 .include $ROOT/circuit/slope.spice
+.include $ROOT/circuit/mirror.spice
 .include $ROOT/circuit/picell.spice
 .include $ROOT/circuit/interp.spice
 .include $ROOT/circuit/core.spice

@@ -1,6 +1,6 @@
 * Decoder co-simulation against transistors
 .include $ROOT/build/logic/decoder.spice
-.include $ROOT/circuit/decoder_cosim.spice
+.include $ROOT/benches/decoder_cosim.spice
 .model decoder_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/decoder_cosim.vvp"]
 + delay=10p
 .option reltol=1e-4 trtol=1

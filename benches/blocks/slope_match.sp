@@ -5,6 +5,7 @@
 .param pair_on={vdd*route_a} pair_off={vdd*(1-route_a)}
 
 .include $ROOT/circuit/slope.spice
+.include $ROOT/circuit/mirror.spice
 .include $ROOT/circuit/picell.spice
 .include $ROOT/circuit/interp.spice
 .include $ROOT/circuit/core.spice

@@ -1,0 +1,17 @@
+* Sumskew core through its tap path
+
+.include $ROOT/benches/macro.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/build/benches/core_path_stimulus.spice
+.include $ROOT/benches/line_edges.spice
+
+.option reltol=1e-3 trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 194n
+wrdata core_path.txt v(ref) v(out)
+.endc
+
+.end
