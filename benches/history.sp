@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 704n
+tran 20p 224n
 wrdata history.txt v(ref) v(out)
 .endc
 

@@ -123,6 +123,10 @@ def position(part, code):
     return SKIPPED + SWEEP_PARTS[part].index(code)
 
 
+def part_holding(code):
+    return next(part for part, codes in enumerate(SWEEP_PARTS) if code in codes)
+
+
 def test_straight_sweep_has_forty_picosecond_steps(tmp_path, capsys):
     found = run_sweep(tmp_path, capsys)
     assert found["reversals"] == 0
@@ -132,15 +136,18 @@ def test_straight_sweep_has_forty_picosecond_steps(tmp_path, capsys):
 
 def test_reversed_code_inside_a_part_is_counted(tmp_path, capsys):
     def lower(part, delays):
-        if part == 2:
-            delays[position(2, 118)] -= 12e-12
+        if part == part_holding(118):
+            delays[position(part, 118)] -= 12e-12
     assert run_sweep(tmp_path, capsys, lower)["reversals"] == 1
 
 
 def test_reversed_code_at_a_seam_is_counted(tmp_path, capsys):
+    seam = SWEEP_PARTS[1][0]
+    assert seam in SWEEP_PARTS[0]
+
     def raise_first(part, delays):
-        if part == 2:
-            delays[position(2, 112)] += 5e-12
+        if part == 1:
+            delays[position(1, seam)] += 12e-12
     assert run_sweep(tmp_path, capsys, raise_first)["reversals"] == 1
 
 
@@ -149,8 +156,10 @@ def test_largest_coarse_step_is_taken_from_a_bowed_sweep(tmp_path, capsys):
     assert found["step_max_ps"] > found["step_min_ps"] + 4
 
 
-@pytest.mark.parametrize("part, code, shift, largest", [(0, 48, 10e-12, 50.0), (3, 144, -10e-12, 50.0)])
-def test_one_long_step_in_either_direction_is_the_largest(tmp_path, capsys, part, code, shift, largest):
+@pytest.mark.parametrize("code, shift, largest", [(48, 10e-12, 50.0), (144, -10e-12, 50.0)])
+def test_one_long_step_in_either_direction_is_the_largest(tmp_path, capsys, code, shift, largest):
+    part = part_holding(code)
+
     def move(this_part, delays):
         if this_part == part:
             delays[position(part, code)] += shift
@@ -168,7 +177,7 @@ def test_sweep_with_a_missing_edge_fails(tmp_path):
 
 def test_sweep_with_a_missing_part_fails(tmp_path):
     write_sweep(tmp_path)
-    (tmp_path / "part3" / "sweep.txt").unlink()
+    (tmp_path / f"part{len(SWEEP_PARTS) - 1}" / "sweep.txt").unlink()
     with pytest.raises(SystemExit, match="measure:"):
         measure.main(["codes_fine", str(tmp_path), "--vdd", "1.8"])
 
@@ -318,7 +327,7 @@ def history_delays(shifts=()):
     delays = [1e-9 + code * STEP[wide] for code, wide in steps]
     hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
     for code, lsb in shifts:
-        delays[SKIPPED + code * hold + 1] += lsb * STEP[FINE]
+        delays[SKIPPED + measure.HISTORY_CODES.index(code) * hold + 1] += lsb * STEP[FINE]
     return delays
 
 
@@ -329,7 +338,7 @@ def run_history(folder, delays, capsys):
     return figures(capsys.readouterr().out)
 
 
-@pytest.mark.parametrize("shifts, signed", [([(7, 0.5), (3, -0.3)], 0.5), ([(3, -0.5), (7, 0.3)], -0.5)])
+@pytest.mark.parametrize("shifts, signed", [([(8, 0.5), (4, -0.3)], 0.5), ([(4, -0.5), (8, 0.3)], -0.5)])
 def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts, signed):
     found = run_history(tmp_path, history_delays(shifts), capsys)
     assert found["lsb_ps"] == pytest.approx(2.5, abs=0.01)
@@ -341,15 +350,15 @@ def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts
 def test_history_reports_the_spread_of_settled_repeats(tmp_path, capsys):
     delays = history_delays()
     hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
-    delays[SKIPPED + 5 * hold + hold - 1] += 0.3e-12
-    delays[SKIPPED + 9 * hold + hold - 2] += 0.2e-12
+    delays[SKIPPED + 1 * hold + hold - 1] += 0.3e-12
+    delays[SKIPPED + 3 * hold + hold - 2] += 0.2e-12
     found = run_history(tmp_path, delays, capsys)
     assert found["repeat_spread_ps"] == pytest.approx(0.3, abs=0.03)
 
 
 def test_history_with_a_missing_edge_fails(tmp_path):
     delays = history_delays()
-    delays[SKIPPED + 20] = None
+    delays[SKIPPED + 10] = None
     time, ref, out = waves.run(delays)
     waves.write(tmp_path / "history.txt", time, {"v(ref)": ref, "v(out)": out})
     with pytest.raises(SystemExit, match="no single output edge"):

@@ -24,10 +24,10 @@ DUTY = ([(0, FINE), (255, FINE)] + [(255, WIDE)] * (1 + SETTLE)
         + [(0, WIDE)] + [(0, FINE)] * (1 + SETTLE))
 
 # Code sweeps: 64 sampled codes and one whole coarse interval
-# They run as five parts side by side. Neighbouring parts share a code, and every coarse step
+# They run as three parts side by side. Neighbouring parts share a code, and every coarse step
 # and every interpolated step lies inside one part.
-SWEEP_PARTS = [list(range(0, 65, 4)), list(range(64, 113, 4)), list(range(112, 129)),
-               list(range(128, 193, 4)), list(range(192, 256, 4))]
+SWEEP_PARTS = [list(range(0, 81, 4)), list(range(80, 112, 4)) + list(range(112, 129)),
+               list(range(128, 256, 4))]
 SWEEP_CODES = sorted(set().union(*SWEEP_PARTS))
 
 # Supply step: quiet and stepped periods of codes 0 and 255
@@ -44,8 +44,8 @@ INTERP = [(code, FINE) for code in INTERP_CODES] + [(0, WIDE), (0, WIDE), (16, W
 # Core through its tap path: one interval and the step into the next
 CORE_PATH_CODES = list(range(17))
 
-# History: each code of one interval right after code 255 in the wide range, then settled
-HISTORY_CODES = list(range(17))
+# History: every fourth code of one interval right after code 255 in the wide range, then settled
+HISTORY_CODES = list(range(0, 17, 4))
 HISTORY = [step for code in HISTORY_CODES for step in [(255, WIDE)] + [(code, FINE)] * (1 + SETTLE)]
 
 # Coarse taps t0 to t16, each on its own route
