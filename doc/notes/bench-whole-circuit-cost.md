@@ -24,3 +24,33 @@ the README. The code sweeps run the decoder's logic in Icarus through `d_cosim` 
 500 ohm source resistors on its outputs, which takes its 806 MOSFETs out of the 80-period
 sweeps. The interpolator bench keeps a 10 ps step limit, because at 50 ps the solver's own
 scatter moved the DNL by up to 0.1 LSB.
+
+## Solver trials for the CI time
+
+The configuration solves with KLU. A later trial took the first 62 ns of part 2 of
+`codes_fine` at tt (the whole circuit with the co-simulated decoder, about 1,220 MOSFETs,
+codes 112 to 115 after the reset and warm-up periods), one run a core with other runs on the
+machine. The table gives the CPU time and the largest move of an output edge against the
+first row.
+
+| Settings | CPU (s) | Largest edge move (ps) |
+|---|---|---|
+| `tran 20p`, reltol 1e-3, trtol 1 | 163.9 | |
+| same with the default trtol | 160.4 | 0.00 |
+| `tran 50p`, trtol 1 | 157.9 | 0.94 |
+| `tran 50p`, default trtol | 164.6 | 0.94 |
+
+The first 32 ns were run again with the solver's statistics (`rusage all`).
+
+| Settings | CPU (s) | Time points | Iterations | Device load (s) | Largest edge move (ps) |
+|---|---|---|---|---|---|
+| `tran 20p`, reltol 1e-3, trtol 1 | 87.2 | 2,097 | 7,573 | 60.4 | |
+| reltol 3e-3 | 70.8 | 1,709 | 6,160 | 48.2 | 3.72 |
+| `method=gear` | 104.3 | 2,895 | 9,690 | 72.9 | 0.54 |
+| `bypass=1` | 66.2 | 2,105 | 7,593 | 43.9 | 4.38 |
+
+Device evaluation takes about 70 % of the time, and the step is set by the circuit's
+activity rather than by the step limit or trtol. The options that save time move edges by
+more than an LSB, so the benches keep `tran 20p` at reltol 1e-3. A period of the whole
+circuit therefore costs about 27 s of one core at tt, and CI time follows from the number
+of periods that the rows need.
