@@ -37,8 +37,8 @@ first row.
 |---|---|---|
 | `tran 20p`, reltol 1e-3, trtol 1 | 163.9 | |
 | same with the default trtol | 160.4 | 0.00 |
-| `tran 50p`, trtol 1 | 157.9 | 0.94 |
-| `tran 50p`, default trtol | 164.6 | 0.94 |
+| `tran 50p`, trtol 1 | 157.9 | 0.95 |
+| `tran 50p`, default trtol | 164.6 | 0.95 |
 
 The first 32 ns were run again with the solver's statistics (`rusage all`).
 
