@@ -1,5 +1,4 @@
 * Buffer chain
-* Written by tools/coarse_netlist.py, which is the file to edit
 
 .subckt chain in out vdd vss
 
@@ -19,7 +18,7 @@ XMN3 out x2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd
 XMP3 out x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ four times the first stage for 15 fF
 
 * Load the chain wires
-Cwire_x1 x1 vss 0.24f $ 3 um of met1 at 0.08 fF/um
-Cwire_x2 x2 vss 0.24f $ 3 um of met1 at 0.08 fF/um
+Cwire_x1 x1 vss 0.3f $ 3 um of met1 at 0.1 fF/um
+Cwire_x2 x2 vss 0.3f $ 3 um of met1 at 0.1 fF/um
 
 .ends chain

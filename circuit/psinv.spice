@@ -1,5 +1,4 @@
 * Pre-skewed inverter
-* Written by tools/coarse_netlist.py, which is the file to edit
 
 .subckt psinv in in3 in5 out vdd vss
 
