@@ -44,3 +44,8 @@ Lengthening every device can give the same step, but the wavefront then settles 
 slowly after the line input. Eleven elements in, the study line's step was still 0.95 ps
 off its mean with every device at 0.25 um, against 0.2 ps with only the pre-skew pairs
 at 0.25 um, so the main pair stayed at 0.15 um.
+
+The wire estimates of the coarse path were later put at one rate of 0.1 fF/um for met1 and
+met2, where the line and tap select had used 0.08 fF/um. `benches/blocks/line_steps.sp` (no
+seed, 50 ps step, schematic) then read a mean step of 58.6 ps at ss_cold (largest 58.7 ps)
+and 41.9 ps at tt, against 57.7 and 41.3 ps before.
