@@ -13,6 +13,7 @@ Xdut ref code0 code1 code2 code3 code4 code5 code6 code7 range rst_n ibias out v
 set wr_singlescale
 set wr_vecnames
 
+save v(ref) v(out)
 tran 50p 114n
 wrdata duty.txt v(ref) v(out)
 .endc

@@ -13,6 +13,9 @@ Xdut ref code0 code1 code2 code3 code4 code5 code6 code7 range rst_n ibias out v
 set wr_singlescale
 set wr_vecnames
 
+* Keep only the measured nodes
+save v(ref) v(out)
+
 * Run the code sequence with bias
 tran 50p 234n
 wrdata function.txt v(ref) v(out)

@@ -10,6 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(out)
 tran 20p 224n
 wrdata history.txt v(ref) v(out)
 .endc

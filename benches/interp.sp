@@ -49,6 +49,7 @@ Xcore
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(out) v(xcore.sa) v(xcore.sb)
 tran 10p 384n
 wrdata interp.txt v(ref) v(out) v(xcore.sa) v(xcore.sb)
 .endc

@@ -8,6 +8,7 @@ Vsupply supply 0 {vdd}
 Xdut ref code0 code1 code2 code3 code4 code5 code6 code7 range rst_n ibias out vdd 0 sumskew
 
 .option reltol=1e-3 trtol=1
+.save i(vsupply)
 .tran 50p 184n
 
 * Average over the sixteen swept periods

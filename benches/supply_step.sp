@@ -27,6 +27,9 @@ Xdut ref code0 code1 code2 code3 code4 code5 code6 code7 range rst_n ibias out v
 set wr_singlescale
 set wr_vecnames
 
+* Keep only the measured nodes
+save v(ref) v(out) v(vdd) v(supply) v(xdut.xanalog.e0)
+
 * Find when the launched edge passes e0, with no step
 alterparam step_volts=0
 reset

@@ -34,6 +34,7 @@ Xdecoder clock rst_n code0 code1 code2 code3 code4 code5 code6 code7 range
 + vdd 0 decoder_cosim
 
 .option reltol=1e-3 trtol=1
+.save v(ref) v(out)
 .tran 20p {ref_start+periods*period+2n}
 
 .control

@@ -25,6 +25,7 @@ Xdut
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(out)
 tran 50p 194n
 wrdata tap_inl.txt v(ref) v(out)
 .endc
