@@ -11,7 +11,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(out)
-tran 20p 194n
+tran 20p 214n
 wrdata core_path.txt v(ref) v(out)
 .endc
 

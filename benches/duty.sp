@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 
 save v(ref) v(out)
-tran 50p 114n
+tran 50p 134n
 wrdata duty.txt v(ref) v(out)
 .endc
 

@@ -17,7 +17,7 @@ set wr_vecnames
 save v(ref) v(out)
 
 * Run the code sequence with bias
-tran 50p 234n
+tran 50p 254n
 wrdata function.txt v(ref) v(out)
 
 * Run two periods from power-up with no bias

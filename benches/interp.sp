@@ -50,7 +50,7 @@ Xcore
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(out) v(xcore.sa) v(xcore.sb)
-tran 10p 384n
+tran 10p 404n
 wrdata interp.txt v(ref) v(out) v(xcore.sa) v(xcore.sb)
 .endc
 

@@ -9,10 +9,10 @@ Xdut ref code0 code1 code2 code3 code4 code5 code6 code7 range rst_n ibias out v
 
 .option reltol=1e-3 trtol=1
 .save i(vsupply)
-.tran 50p 184n
+.tran 50p 204n
 
 * Average over the sixteen swept periods
-.meas tran supply_current avg i(Vsupply) from=22n to=182n
+.meas tran supply_current avg i(Vsupply) from=42n to=202n
 .meas tran power_mw param='-supply_current*vdd*1e3'
 
 .end

@@ -44,7 +44,7 @@ echo "e0_delay_ns = $&e0_delay_ns"
 alterparam step_volts=0.02
 alterparam step_at=$&e0_delay
 reset
-tran 25p 84n
+tran 25p 104n
 wrdata supply_step.txt v(ref) v(out) v(vdd)
 .endc
 

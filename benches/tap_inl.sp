@@ -26,7 +26,7 @@ Xdut
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(out)
-tran 50p 194n
+tran 50p 214n
 wrdata tap_inl.txt v(ref) v(out)
 .endc
 

@@ -11,7 +11,7 @@ SELECT_CHANGE = 6e-9
 # two periods after a range change. The first ramp after the operating point runs slow, so
 # the reset period and one more period at the first code come before any measured one.
 SETTLE = 2
-WARMUP = 1
+WARMUP = 3
 
 # Function: both ranges, and the first edge after each range change against the settled one
 FUNCTION_CODES = [0, 1, 15, 16, 17, 128, 254, 255]
