@@ -21,3 +21,15 @@ The check now compares the first edge after a range change with the next period 
 repeats the same code in the same range, which every sequence places right after it. The
 drift itself is recorded in the datasheet's limitations and left for the work on the
 slope reference.
+
+## Second fix
+
+Comparing with the very next period hid any recovery longer than one period, because both
+periods then move together. The check now compares the first edge after a range change
+with the last of `SETTLE` periods that repeat the same code and range (two, set in
+`tools/sequences.py`), and fails plainly where a sequence holds the code for fewer. The
+benches warm up for three periods at their first code before any measured period, as the
+bias lines of the first-cut slope controls settle with a time constant of about one
+period after the operating point. With one warm-up period, `core_path` at tt read a DNL
+of 0.93 LSB, all of it in the step from code 0 to code 1, because code 0 still came
+1.7 ps late (`signoff sim`, tt, schematic).
