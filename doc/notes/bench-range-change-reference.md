@@ -31,5 +31,5 @@ with the last of `SETTLE` periods that repeat the same code and range (two, set 
 benches warm up for three periods at their first code before any measured period, as the
 bias lines of the first-cut slope controls settle with a time constant of about one
 period after the operating point. With one warm-up period, `core_path` at tt read a DNL
-of 0.93 LSB, all of it in the step from code 0 to code 1, because code 0 still came
-1.7 ps late (`signoff sim`, tt, schematic).
+of 0.93 LSB in the step from code 0 to code 1, which was 0.17 ps against a mean of
+2.44 ps, while code 0 ran in its third period (`signoff sim`, tt, schematic).
