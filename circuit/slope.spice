@@ -1,56 +1,57 @@
 * Slope control
 
+.subckt slope_finger out cascode line in enable vdd vss
+XMc out cascode x vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ short cascode, little channel charge on its line
+XMb x line y vss sky130_fd_pr__nfet_01v8 w=7.35 l=1 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ long source, area from the kit's mismatch expressions for the a-to-b offset
+XMs y in z vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ input switch at the rail side, so no inner node faces out
+XMu y in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the source node at vdd between ramps
+XMk x line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds x at one level between ramps
+XMr z enable vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ range switch, same drop as its replica in the mirror
+.ends slope_finger
+
 .subckt slope in iref icas wide_n out vdd vss
 
-* Decouple both lines
-* Each slope control has its own lines, so the start of one ramp cannot move the other.
-XCref vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 500 fF, over 40 times the eight source gates
-XCcas vss icas vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 500 fF, over 40 times the eight cascode gates
+* Join the lines only while idle
+* The lines meet the shared reference only while the input is low and the output is back
+* high. Every finger node has then returned to its resting level, so each line holds the
+* charge it had before the ramp, and the kick of a ramp never reaches the other line.
+XMon out_n out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the lines join a little after out is back
+XMop out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the lines join a little after out is back
+XMjn1 join in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic that drives only the small line gates
+XMjn2 join out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as its twin
+XMjp1 join_p in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfets, as two pfets sit in series
+XMjp2 join out_n join_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its series twin
+XMan apart join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two small pfet gates
+XMap apart join vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
+XMtn iref join line vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the line only needs its level kept
+XMtp iref apart line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the line only needs its level kept
+XMcn icas join cascode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the line only needs its level kept
+XMcp icas apart cascode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the line only needs its level kept
+
+* Hold the lines through the ramp
+XCline0 vss line vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.3 pF
+XCline1 vss line vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.3 pF, with its twin a droop of about 35 mV at tt
+XCcas vss cascode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF
 
 * Reset the output unstarved
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ recharges the output within the low half period, and holds it high with no bias
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ resets codes 254 and 255 wide within the low half period at ss_cold and 55 % duty
 
-* Starved fingers, input switch at the rail side
-XMc0 out icas x0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb0 x0 iref y0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs0 y0 in z0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr0 z0 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc1 out icas x1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb1 x1 iref y1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs1 y1 in z1 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr1 z1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc2 out icas x2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb2 x2 iref y2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs2 y2 in z2 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr2 z2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc3 out icas x3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb3 x3 iref y3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs3 y3 in z3 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr3 z3 vdd vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+* Fingers used in both ranges
+Xfinger0 out cascode line in vdd vdd vss slope_finger
+Xfinger1 out cascode line in vdd vdd vss slope_finger
+Xfinger2 out cascode line in vdd vdd vss slope_finger
+Xfinger3 out cascode line in vdd vdd vss slope_finger
 
 * Fingers held off in the wide range
-* Their gates stay on the bias lines, so a range change leaves the lines undisturbed.
-XMc4 out icas x4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb4 x4 iref y4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs4 y4 in z4 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr4 z4 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc5 out icas x5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb5 x5 iref y5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs5 y5 in z5 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr5 z5 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc6 out icas x6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb6 x6 iref y6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs6 y6 in z6 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr6 z6 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMc7 out icas x7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMb7 x7 iref y7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units
-XMs7 y7 in z7 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
-XMr7 z7 wide_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ five units, keeps its drop equal to the replica
+* Their gates stay on the lines, so a range change leaves the lines undisturbed.
+Xfinger4 out cascode line in wide_n vdd vss slope_finger
+Xfinger5 out cascode line in wide_n vdd vss slope_finger
+Xfinger6 out cascode line in wide_n vdd vss slope_finger
+Xfinger7 out cascode line in wide_n vdd vss slope_finger
 
 * Wire loads
 Cwire_out out vss 8f $ 80 um of met2 along the cell row at 0.1 fF/um
-Cwire_iref iref vss 2.5f $ 25 um of met1 across the fingers at 0.1 fF/um
-Cwire_icas icas vss 2.5f $ 25 um of met1 across the fingers at 0.1 fF/um
+Cwire_line line vss 6f $ 60 um of met1 across the fingers and capacitors at 0.1 fF/um
+Cwire_cascode cascode vss 4f $ 40 um of met1 across the fingers and capacitor at 0.1 fF/um
 
 .ends slope
-

@@ -10,10 +10,10 @@
 .include $ROOT/circuit/interp.spice
 .include $ROOT/circuit/core.spice
 
-* Buffer chain stand-in, tapering up to four times minimum
+* Buffer chain stand-in, its first stage as in the real chain
 .subckt chain_model in out vdd vss
-XM1n m1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XM1p m1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XM1n m1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the real chain's first stage
+XM1p m1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the real chain's first stage
 XM2n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum
 XM2p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum
 XM3n out m2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times minimum
@@ -84,7 +84,7 @@ Cload out vss 20f
 .option reltol=1e-4 trtol=1
 
 .control
-save vdd edge ina inb out xcore.sa xcore.sb xcore.iref_a xcore.iref_b
+save vdd edge ina inb out xcore.sa xcore.sb xcore.xslope_a.line xcore.xslope_b.line
 
 foreach route 1 0
   alterparam route_a=$route
@@ -97,8 +97,10 @@ foreach route 1 0
   meas tran delay trig v(edge) val=$&half fall=1 td=41.5n targ v(out) val=$&half rise=1 td=41.5n
   meas tran slope_a trig v(ina) val=$&half rise=1 td=41.5n targ v(xcore.sa) val=$&half fall=1 td=41.5n
   meas tran slope_b trig v(inb) val=$&half rise=1 td=41.5n targ v(xcore.sb) val=$&half fall=1 td=41.5n
-  meas tran line_a find v(xcore.iref_a) at=41.5n
-  meas tran line_b find v(xcore.iref_b) at=41.5n
+  meas tran chain_a trig v(edge) val=$&half fall=1 td=41.5n targ v(ina) val=$&half rise=1 td=41.5n
+  meas tran chain_b trig v(edge) val=$&half fall=1 td=41.5n targ v(inb) val=$&half rise=1 td=41.5n
+  meas tran line_a find v(xcore.xslope_a.line) at=41.5n
+  meas tran line_b find v(xcore.xslope_b.line) at=41.5n
   if $route = 1
     set delay_a = "$&delay"
   else
@@ -111,8 +113,9 @@ let delay_a = $delay_a
 let delay_b = $delay_b
 let ab_offset_ps = (delay_a - delay_b)*1e12
 let slope_offset_ps = (slope_a - slope_b)*1e12
+let chain_offset_ps = (chain_a - chain_b)*1e12
 let line_offset_mv = (line_a - line_b)*1e3
 let delay_a_ps = delay_a*1e12
-print delay_a_ps ab_offset_ps slope_offset_ps line_offset_mv
+print delay_a_ps ab_offset_ps chain_offset_ps slope_offset_ps line_offset_mv
 .endc
 .end

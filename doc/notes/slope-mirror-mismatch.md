@@ -63,3 +63,45 @@ then take several times longer to settle than the four warm-up periods of the be
 Note that the shared reference is still two 0.42/0.15 um units, so the ramp rate of both
 slope controls together varies from sample to sample (the delay with every pair on a read
 670 to 1081 ps).
+
+## Long sources
+
+The fingers were rebuilt with 7.35/1 um sources and the shared reference with two 0.8/1 um
+units at the same current density (18 uA each). The area comes from the kit's threshold
+sigma (10.8 mV at 2.1/0.15 um, about 6 mV um) for an a-to-b offset of 1.5 ps sigma or less.
+The always-on transmission gates gave way to small gates that open for each ramp, and each
+source-gate line carries about 6.6 pF (see the note on one ramp's start moving the other).
+
+`slope_match` now gives its stand-in chain the first stage of the real chain (0.84/1.26 um)
+and prints the chains' own offset (`chain_offset_ps`, the difference of the two chain
+delays). The table gives the run at tt over seeds 1 to 10 (`tt_mm`, schematic).
+`slope_offset_ps` is the difference of the two slope controls' own delays, input to
+mid-rail output.
+
+| Seed | delay_a_ps | ab_offset_ps | chain_offset_ps | ab less chain (ps) | slope_offset_ps |
+|---|---|---|---|---|---|
+| 1 | 727.4 | -0.97 | -2.42 | 1.45 | 0.21 |
+| 2 | 744.0 | -0.57 | 0.27 | -0.84 | -1.31 |
+| 3 | 765.1 | 0.50 | 1.03 | -0.52 | -0.44 |
+| 4 | 747.8 | 3.69 | 2.07 | 1.62 | 0.21 |
+| 5 | 738.7 | -1.78 | 0.15 | -1.93 | -1.62 |
+| 6 | 769.7 | -0.12 | -0.59 | 0.47 | 0.39 |
+| 7 | 738.7 | -1.16 | -2.14 | 0.98 | 0.11 |
+| 8 | 727.8 | 3.29 | 2.10 | 1.19 | 0.21 |
+| 9 | 699.8 | -1.09 | -1.60 | 0.51 | -0.48 |
+| 10 | 732.1 | 1.45 | 0.80 | 0.66 | 0.50 |
+
+| Figure | Mean (ps) | Sigma (ps) | Worst (ps) |
+|---|---|---|---|
+| ab_offset_ps | 0.33 | 1.91 | 3.69 |
+| chain_offset_ps | -0.03 | 1.63 | -2.42 |
+| ab less chain | 0.36 | 1.13 | -1.93 |
+| slope_offset_ps | -0.22 | 0.73 | -1.62 |
+
+Without the chains the offset has a sigma of 1.13 ps, which meets the aim of 1.5 ps. The
+slope controls' own offset has a sigma of 0.73 ps, and the interpolator cells make up most
+of the rest. The
+stand-in chain now sets most of the total, so the real chain's mismatch deserves the same
+care in the tap path. The delay with every pair on a spreads from 700 to 770 ps, against
+670 to 1081 ps with the first-cut reference.
+
