@@ -90,6 +90,29 @@ of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same,
 | `ibias` | input | 20 uA bias current into the pin; with none, `out` stays low |
 | `out` | output | rises a coded delay after `ref` rises, falls with `ref` |
 
+## Blocks
+
+Each block is one hand-written SPICE file, and the small cells of a block sit in its file.
+The block benches run outside CI with `tools/simulate DECK CORNER [SEED]`, and the notes are
+in `doc/notes/`.
+
+| Block | File | Block bench | Notes |
+|---|---|---|---|
+| pre-skewed inverter | `circuit/psinv.spice` | `benches/blocks/line_steps.sp` | `line-element-step` |
+| delay line (line element, 11 lead-in, 32, 3 lead-out) | `circuit/line.spice` | `benches/blocks/line_steps.sp` | `line-element-step`, `line-lead-in` |
+| tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/coarse_path.sp` | |
+| 17:2 mux (slice, restoring stage) | `circuit/mux.spice` | `benches/blocks/coarse_path.sp` | |
+| buffer chain | `circuit/chain.spice` | `benches/blocks/coarse_path.sp` | |
+| slope control | `circuit/slope.spice` | `benches/blocks/slope_match.sp` | `slope-cascode-bias`, `slope-mirror-mismatch` |
+| bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
+| interpolator cell | `circuit/picell.spice` | `benches/blocks/core_interp.sp` | `interp-cell-threshold` |
+| interpolator and output stage | `circuit/interp.spice` | `benches/blocks/core_interp.sp` | `interp-boundary-step` |
+| core (slope controls, mirror, interpolator) | `circuit/core.spice` | `core_interp.sp`, `core_nobias.sp`, `core_range.sp` | `core-bias-settling` |
+| reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | |
+| supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp` | `bench-supply-step-landing` |
+| top | `circuit/sumskew.spice` | `benches/function.sp` | `bench-*` |
+| decoder | `logic/decoder.sv` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp` | `decoder-*` |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -97,7 +120,7 @@ of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same,
 | `circuit/` | one SPICE subcircuit a block, and the top `sumskew.spice` |
 | `logic/` | the decoder in SystemVerilog and its Yosys script |
 | `benches/` | the ngspice benches that `signoff` runs, and block benches under `blocks/` |
-| `tools/` | bench inputs, delay measurement, the decoder's SPICE netlist writer |
+| `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer |
 | `tests/` | tests of the tools, planted faults under `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table and the design notes |
