@@ -54,3 +54,8 @@ activity rather than by the step limit or trtol. The options that save time move
 more than an LSB, so the benches keep `tran 20p` at reltol 1e-3. A period of the whole
 circuit therefore costs about 27 s of one core at tt, and CI time follows from the number
 of periods that the rows need.
+
+The same 32 ns were run side by side with and without KLU, on a machine loaded with other
+runs. Both took 2,097 time points and 7,573 iterations and gave the same output edges to
+1 fs. KLU took 99.6 s of CPU against 192.6 s with the default solver, and the matrix
+solution 5.6 s against 58.7 s.
