@@ -57,5 +57,5 @@ of periods that the rows need.
 
 The same 32 ns were run side by side with and without KLU, on a machine loaded with other
 runs. Both took 2,097 time points and 7,573 iterations and gave the same output edges to
-1 fs. KLU took 99.6 s of CPU against 192.6 s with the default solver, and the matrix
-solution 5.6 s against 58.7 s.
+1 fs. KLU took 99.6 s of CPU against 192.6 s with the default solver, and ngspice's own timer
+gave 5.6 s against 58.7 s for the matrix solution.
