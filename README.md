@@ -26,35 +26,38 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 
 Every figure below is from transistor-level simulation of the schematic (with junction
 areas and estimated wire loads), made by one run of `.ci/run` on a clean clone, which ran
-`signoff run signoff/sumskew.toml` (2026-12-20, on the circuits of this revision). Nothing is
-extracted yet, and the model does not exist yet. The `function` and `duty` error counts were
-taken again from that run's waveforms after the range-change check was corrected, which is
-the only later change to a bench or script (see the note on the range-change reference).
-Every other figure is as the run printed it. Rows marked open stand on the pending list,
-`signoff/pending`.
+`signoff run signoff/sumskew.toml` (2026-12-21, on the circuits of this revision). Nothing is
+extracted yet, and the model does not exist yet. That run ended on two rows of the pending
+list under which nothing failed any more (the interpolated DNL and the pair-enable fault),
+which were then removed. Rows marked open stand on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 42.7 | 59.1 | 34.6 | `codes_fine` | met |
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 43.5 | 60.2 | 35.2 | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.29 | 0.24 | 0.78 | `interp` | open |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 8.5 | 4.3 | 14.3 | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 11.9 | | | `tap_inl` | open |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.14 | 0.07 | 0.33 | `interp` | met |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.6 | 4.2 | 9.2 | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 12.0 | | | `tap_inl` | open |
 | Full 256-code INL (LSB, model) | at most 3 | | | | `model` | not built |
 | Model against transistors (LSB) | at most 1 | | | | `codes_fine` | not built |
-| Wide span over fine span | 1.92 to 2.08 | 2.006 | 2.010 | 2.012 | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.52 | 4.71 | 0.93 | `supply_step` | met |
-| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.25 | | | `power` | met |
+| Wide span over fine span | 1.92 to 2.08 | 2.000 | 2.002 | 2.008 | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 2.02 | 3.93 | 1.36 | `supply_step` | met |
+| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.52 | | | `power` | met |
 | Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | `function` | met |
 | Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | `duty` | met |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.23 | 4.43 | 2.75 | `function` | open |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.18 | 4.55 | 2.56 | `function` | open |
 | Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.76 | 1.16 | `decoder` | met |
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
-| Code 0 delay, fine and wide range (ns) | | 1.70, 1.90 | 2.38, 2.57 | 1.42, 1.67 | `function` | measured |
+| Core path from kit-buffered edges, errors (count) | 0 | 0 | | | `core_path` | met |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.15 | | | `core_path` | met |
+| Edge after code 255 wide against settled, codes 0, 4, 8, 12, 16 (LSB) | at most 0.25 | 0.03 | 0.04 | 0.34 | `history` | open |
+| Code 0 delay, fine and wide range (ns) | | 1.73, 1.84 | 2.53, 2.67 | 1.38, 1.48 | `function` | measured |
 
-The last four limits before the code-0 delays are the project's own (duty range, full-scale
-delay and decoder settling), added for the case of the reference duty in the design review.
+The limits from the duty row down to the history row are the project's own. The duty range,
+full-scale delay and decoder settling follow the case of the reference duty in the design
+review. The core-path rows run at tt only and carry the two planted circuit faults, which
+both fail them. The history row holds each edge after an unlike code to its settled repeat.
 The logic bench, the reset test and the decoder's stock-flow rows are not built yet, and
 neither are the drawn core and its configuration.
 
@@ -127,34 +130,35 @@ in `doc/notes/`.
 
 ## Bench times
 
-Each bench runs ngspice on one core. The times below are the wall times of each run in the
-sign-off run named above, on this machine's 8 cores with 8 runs side by side, so each is
-close to that run's CPU time. The estimates of the Sumskew architecture (section Benches)
-are beside them.
+Each run is one ngspice process on one core. `signoff run` holds as many runs as the
+machine has cores, and each code sweep runs its three parts side by side beside them, so
+the machine is oversubscribed while the sweeps run. The run named above took 66 minutes
+for the whole `.ci/run` (61 minutes for the specification check, 4 for the planted faults)
+and 474 minutes of CPU on 8 cores, against the 45 minutes that CI should take. This overrun
+stands on the pending list.
 
-| Bench | Runs | Measured (core-min) | Estimate (core-min) |
+| Bench | Runs | Periods a run | Deck |
 |---|---|---|---|
-| `function` | 3 corners, 19 to 21 min each | 60 | 26 |
-| `codes_fine` | 3 corners, 28 to 33 min each | 93 | 50 |
-| `codes_wide` | 3 corners, 33 to 39 min each | 110 | 45 |
-| `interp` | 3 corners, 11 to 12 min each | 34 | 12 |
-| `tap_inl` | 10 samples at tt, 6 to 7 min each | 66 | 36 |
-| `supply_step` | 3 corners, 6 to 7 min each | 20 | 9 |
-| `power` | tt | 16 | 8 |
-| `duty` | ss_cold at 45 and 55 % duty | 16 | |
-| `decoder` | 3 corners, 2 to 3 min each | 8 | |
-| `model`, `logic`, `flow` | not built yet | | 30 |
-| planted faults | `interp` at 3 corners, `function` at tt | 61 | about 40 |
+| `function` | 3 corners | 25, and 2 with no bias | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | whole macro, decoder as transistors |
+| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | analog path, selects from sources |
+| `supply_step` | 3 corners | 10 | whole macro, decoder as transistors |
+| `power` | tt | 20 | whole macro, decoder as transistors |
+| `core_path` | tt, and once for each planted fault | 21 | tap path and core from kit-buffered edges |
+| `history` | 3 corners | 24 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | decoder as transistors |
 
-The specification check took 59 minutes of wall time and the whole CI run 79 minutes, against
-the 35 to 40 minutes on 8 cores that the architecture estimates. The whole circuit costs about 4.6 s of one core for
-each simulated nanosecond with the decoder as transistors (2,004 MOSFETs) and about 2.3 s
-with the decoder's logic in Icarus, so each of the 80-period code sweeps takes over half an
-hour and the sweeps set the length of the run. This overrun stands on the pending list.
+A period of the whole macro costs about 27 s of one core at tt with KLU, most of it in
+device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap
+samples set the length of the run. Every run starts with a reset period and three
+warm-up periods at its first code, while the bias lines settle.
 
-The time step was tightened once at tt, with `signoff sim` on copies of the two decks, to
-show that the figures do not rest on it. Halving the maximum step of `function` from 50 ps
-to 25 ps moved the span ratio from 2.0058 to 2.0028 (a tenth of its margin is 0.0074), the
-code-255 wide delay by 1.2 ps, and left the error count at 0. Halving that of `interp` from
-10 ps to 5 ps moved the DNL from 0.294 to 0.290 LSB (a tenth of its margin is 0.021) and the
-rise ratio from 8.520 to 8.530. Neither deck was tightened at the other corners.
+The time step was tightened once at tt on the first cut, with `signoff sim` on copies of two
+decks, to show that the figures do not rest on it. Halving the maximum step of `function`
+from 50 ps to 25 ps moved the span ratio from 2.0058 to 2.0028 (a tenth of its margin is
+0.0074), the code-255 wide delay by 1.2 ps, and left the error count at 0. Halving that of
+`interp` from 10 ps to 5 ps moved the DNL from 0.294 to 0.290 LSB (a tenth of its margin is
+0.021) and the rise ratio from 8.520 to 8.530. Neither deck was tightened at the other
+corners, and neither was tightened again on the present slope controls.

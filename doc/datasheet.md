@@ -52,24 +52,24 @@ asserted the decoder holds code 0 in the fine range.
 ## Characteristics
 
 Every figure is from transistor-level ngspice simulation of the schematic, with junction
-areas and estimated wire loads, in the sign-off run of 2026-12-20 on a clean clone of this
+areas and estimated wire loads, in the sign-off run of 2026-12-21 on a clean clone of this
 revision (`signoff run signoff/sumskew.toml`). None is from an extracted layout or from the
 model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V,
 85 C). An LSB is a sixteenth of the coarse step of the range and corner.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Coarse step, fine range (largest of 15) | code sweep | 42.7 | 59.1 | 34.6 | ps |
-| Fine LSB, fine range | span over 255 codes | 2.59 | 3.61 | 2.09 | ps |
-| Code 0 delay, fine / wide range | from `ref` to `out` | 1.70 / 1.90 | 2.38 / 2.57 | 1.42 / 1.67 | ns |
-| Code 255 delay, wide range | from `ref` to `out` | 3.23 | 4.43 | 2.75 | ns |
-| Span, codes 0 to 255, fine / wide | | 661 / 1325 | 921 / 1852 | 534 / 1074 | ps |
-| Wide span over fine span | | 2.006 | 2.010 | 2.012 | |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.29 | 0.24 | 0.78 | LSB |
-| Coarse-tap INL before trim | worst of 10 mismatch samples | 11.9 | | | LSB |
+| Coarse step, fine range (largest of 15) | code sweep | 43.5 | 60.2 | 35.2 | ps |
+| Fine LSB, fine range | span over 255 codes | 2.63 | 3.68 | 2.12 | ps |
+| Code 0 delay, fine / wide range | from `ref` to `out` | 1.73 / 1.84 | 2.53 / 2.67 | 1.38 / 1.48 | ns |
+| Code 255 delay, wide range | from `ref` to `out` | 3.18 | 4.55 | 2.56 | ns |
+| Span, codes 0 to 255, fine / wide | | 671 / 1342 | 938 / 1878 | 540 / 1085 | ps |
+| Wide span over fine span | | 2.000 | 2.002 | 2.008 | |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.14 | 0.07 | 0.33 | LSB |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 12.0 | | | LSB |
 | Code steps that fall | 64 sampled and 16 interpolated codes, fine | 0 | 0 | 0 | |
-| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.52 | 4.71 | 0.93 | % |
-| Supply power | 100 MHz, 16 codes, decoder included | 1.25 | | | mW |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 2.02 | 3.93 | 1.36 | % |
+| Supply power | 100 MHz, 16 codes, decoder included | 1.52 | | | mW |
 | Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.76 | 1.16 | ns |
 
 The full-scale INL over 256 codes is to come from the model, which is not built yet.
@@ -92,15 +92,11 @@ sign-off run.
 
 ## Limitations
 
-- The coarse-tap INL before trim is far over the 2.5 LSB that the specification allows,
-  because the two slope controls still differ under mismatch (an a-to-b offset of about
-  10 ps, one sigma, at tt).
-- At ff_hot the step from the last code of an interval into the next is about a quarter
-  of an LSB, so the interpolated DNL there reads 0.78 LSB.
-- Code 255 in the wide range lands 4.43 ns after `ref` at ss_cold. At 45 % duty that is
+- The coarse-tap INL before trim is far over the 2.5 LSB that the specification allows.
+  The slope controls now match to about 0.7 ps (one sigma, a to b, at tt), and the offset
+  of the tap path through the mux and buffer chains sets the figure.
+- Code 255 in the wide range lands 4.55 ns after `ref` at ss_cold. At 45 % duty that is
   still inside the high phase of `ref`, but with little margin.
-- The same code repeated many periods later can move by up to about 1 LSB while the bias
-  lines settle to the run's code history.
-- The first edges after `ibias` is applied are off by a few picoseconds for about five
-  periods.
+- At ff_hot, code 4 taken right after code 255 in the wide range lands 0.34 LSB from its
+  settled repeat. Every other code and corner stays within 0.1 LSB.
 - No layout exists yet, so there is no area and no extracted figure.
