@@ -135,20 +135,21 @@ machine has cores, and each code sweep runs its three parts side by side beside 
 the machine is oversubscribed while the sweeps run. The run named above took 66 minutes
 for the whole `.ci/run` (61 minutes for the specification check, 4 for the planted faults)
 and 474 minutes of CPU on 8 cores, against the 45 minutes that CI should take. This overrun
-stands on the pending list.
+stands on the pending list. The wall times below are from the same run, with the machine
+oversubscribed for much of it, so a run's wall time can exceed its CPU time.
 
-| Bench | Runs | Periods a run | Deck |
-|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | whole macro, decoder as transistors |
-| `duty` | ss_cold at 45 and 55 % duty | 13 | whole macro, decoder as transistors |
-| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | analog path, selects from sources |
-| `supply_step` | 3 corners | 10 | whole macro, decoder as transistors |
-| `power` | tt | 20 | whole macro, decoder as transistors |
-| `core_path` | tt, and once for each planted fault | 21 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | decoder as transistors |
+| Bench | Runs | Periods a run | Wall time a run (min) | Deck |
+|---|---|---|---|---|
+| `function` | 3 corners | 25, and 2 with no bias | 24 to 25 | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 to 10 | whole macro, decoder as transistors |
+| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 19 to 34, parts included | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | 20 to 21 | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | 8 to 11 | analog path, selects from sources |
+| `supply_step` | 3 corners | 10 | 9 to 12 | whole macro, decoder as transistors |
+| `power` | tt | 20 | 15 | whole macro, decoder as transistors |
+| `core_path` | tt, and once for each planted fault | 21 | 5 | tap path and core from kit-buffered edges |
+| `history` | 3 corners | 24 | 5 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | 4 | decoder as transistors |
 
 A period of the whole macro costs about 27 s of one core at tt with KLU, most of it in
 device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap
