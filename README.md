@@ -134,8 +134,8 @@ Each run is one ngspice process on one core. `signoff run` holds as many runs as
 machine has cores, and each code sweep runs its three parts side by side beside them, so
 the machine is oversubscribed while the sweeps run. The run named above took 66 minutes
 for the whole `.ci/run` (61 minutes for the specification check, 4 for the planted faults)
-and 474 minutes of CPU on 8 cores, against the 45 minutes that CI should take. This overrun
-stands on the pending list. The wall times below are from the same run, with the machine
+and 474 minutes of CPU on 8 cores, against the 45 minutes that CI should take. A repeat of the same run on the
+same machine took 75.6 minutes. This overrun stands on the pending list. The wall times below are from the same run, with the machine
 oversubscribed for much of it, so a run's wall time can exceed its CPU time.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
