@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup logic benches test run plots clean
+.PHONY: all setup logic benches layout layout-picture test run plots clean
 
 all: logic
 
@@ -60,3 +60,17 @@ build/benches/%_stimulus.spice: tools/stimulus.py tools/sequences.py tools/decod
 	mkdir -p build/benches
 	$(PYTHON) tools/stimulus.py $* > $@.tmp
 	mv $@.tmp $@
+
+# Drawn core
+# klayout.db is in the EDA Python, not in the one that runs the other tools.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/sumskew_core.gds
+all: layout
+
+build/layout/sumskew_core.gds: layout/core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+layout-picture: build/layout/sumskew_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/sumskew_core.gds doc/img/core_layout.png

@@ -36,6 +36,10 @@ Xb14 sb pair_a_n14 pair_a14 sum vdd vss picell
 Xa15 sa pair_a15 pair_a_n15 sum vdd vss picell
 Xb15 sb pair_a_n15 pair_a15 sum vdd vss picell
 
+* End dummies, input and output held high and the switches off
+Xdummy0 vdd vss vdd vdd vdd vss picell
+Xdummy1 vdd vss vdd vdd vdd vss picell
+
 * Detect the summed edge
 XMd1n det sum vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the summing node
 XMd1p det sum vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the summing node
@@ -51,8 +55,5 @@ XMgp2 gate ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 * Drive the output
 XMon out gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times minimum for a buf_2 and 20 fF
 XMop out gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ four times minimum for a buf_2 and 20 fF
-
-* Wire loads
-Cwire_sum sum vss 10f $ 100 um trunk along both cell rows at 0.1 fF/um
 
 .ends interp

@@ -49,9 +49,4 @@ Xfinger5 out cascode line in wide_n vdd vss slope_finger
 Xfinger6 out cascode line in wide_n vdd vss slope_finger
 Xfinger7 out cascode line in wide_n vdd vss slope_finger
 
-* Wire loads
-Cwire_out out vss 8f $ 80 um of met2 along the cell row at 0.1 fF/um
-Cwire_line line vss 6f $ 60 um of met1 across the fingers and capacitors at 0.1 fF/um
-Cwire_cascode cascode vss 4f $ 40 um of met1 across the fingers and capacitor at 0.1 fF/um
-
 .ends slope
