@@ -59,3 +59,8 @@ The same 32 ns were run side by side with and without KLU, on a machine loaded w
 runs. Both took 2,097 time points and 7,573 iterations and gave the same output edges to
 1 fs. KLU took 99.6 s of CPU against 192.6 s with the default solver, and ngspice's own timer
 gave 5.6 s against 58.7 s for the matrix solution.
+
+The `interp` bench, the longest run of CI at about 27 minutes a corner, was tried once at
+`tran 20p` in place of its 10 ps limit (`signoff sim` at tt on the circuits of the sign-off
+run of the present slope controls). Its DNL read 0.30 LSB with the interval boundary step
+largest, against 0.14 LSB at 10 ps, so the bench keeps its 10 ps limit.
