@@ -4,19 +4,23 @@
 .subckt mux_slice tap bus select select_n vdd vss
 
 * Isolate the tap
-XMN isolated tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um floor for Vt matching
-XMP isolated tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5 times the nfet for equal rise and fall
+XMN isolated tap vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ untimed falling edge, pulls the loaded bus down for the reset
+XMP isolated tap vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ drives the timed rising edge onto the bus, wide for Vt matching
 Cwire_isolated isolated vss 0.2f $ 2 um of met1 at 0.1 fF/um
 
 * Pass it to the bus
-XMpass_n bus select isolated vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um floor for Vt matching
-XMpass_p bus select_n isolated vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ passes the rising edge with the nfet
+* The pfet carries the rising edge once the isolated node is high. A wider nfet added
+* more bus junction than drive.
+XMpass_n bus select isolated vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ starts the rising edge and passes the falling one
+XMpass_p bus select_n isolated vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ carries the timed rising edge, wide for Vt matching
 .ends mux_slice
 
 * Restoring stage
+* The stage trips low on the rising bus, where the bus is steepest, and its wide nfet
+* keeps the threshold offset between the two routes small.
 .subckt restoring_stage in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um floor for Vt matching
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5 times the nfet for equal rise and fall
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ sets the threshold, one per route
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a quarter of the nfet, keeps the threshold low and the reset edge quick
 Cwire_out out vss 1f $ 10 um of met2 at 0.1 fF/um
 .ends restoring_stage
 
@@ -51,14 +55,14 @@ Xslice15 t15 bus_b sel_b7 sel_b_n7 vdd vss mux_slice
 
 * Pad b to nine gates
 * An off gate after t16 gives b the same nine gate junctions as a.
-XMpad_n bus_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches a mux nfet
-XMpad_p bus_b vdd vss vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux pfet
+XMpad_n bus_b vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMpad_p bus_b vdd vss vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
 
 * Close the row ends
-XMNleft vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches a mux nfet
-XMPleft vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux pfet
-XMNright vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches a mux nfet
-XMPright vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux pfet
+XMNleft vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMPleft vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
+XMNright vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMPright vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
 
 * Load the buses
 * The gate row has 19 places at 6 um and the restoring buffers sit at its middle.

@@ -2,16 +2,19 @@
 
 * Transmission gate
 .subckt tgate in out enable enable_n vdd vss
-XMN out enable in vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um floor for Vt matching
-XMP out enable_n in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same width as the nfet
+XMN out enable in vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ passes the timed falling edge, wide for Vt matching
+XMP out enable_n in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ completes the untimed rising edge in time for the reset
 .ends tgate
 
 * Tap cell
 .subckt tap in fine_out fine_enable fine_enable_n wide_out wide_enable wide_enable_n vdd vss
 
 * Buffer the tap
-XMN buffered in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um floor for Vt matching
-XMP buffered in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5 times the nfet for equal rise and fall
+* Only the falling output edge is timed, so the nfet is the wide device. The rising edge
+* starts the slope controls' reset, which must end before the next reference edge after
+* code 255 wide, so the pfet keeps the first cut's width.
+XMN buffered in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the timed falling edge, wide for Vt matching
+XMP buffered in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ untimed rising edge, in time for the reset
 Cwire_drop in vss 0.3f $ 3 um of met1 at 0.1 fF/um
 
 * Gate it onto both ranges

@@ -6,6 +6,30 @@
 .include $ROOT/circuit/mux.spice
 .include $ROOT/circuit/chain.spice
 
+* Slope control input
+* Every gate on a slope control's input, with the finger switch and pull-up driving the
+* finger's source node as they do in the slope control.
+.subckt slope_finger_input in vdd vss
+XMs source in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ finger input switch
+XMu source in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ finger pull-up
+Csource source vss 2.1f $ source junction of the 7.35/1 um current source
+.ends slope_finger_input
+
+.subckt slope_input in vdd vss
+Xfinger0 in vdd vss slope_finger_input
+Xfinger1 in vdd vss slope_finger_input
+Xfinger2 in vdd vss slope_finger_input
+Xfinger3 in vdd vss slope_finger_input
+Xfinger4 in vdd vss slope_finger_input
+Xfinger5 in vdd vss slope_finger_input
+Xfinger6 in vdd vss slope_finger_input
+Xfinger7 in vdd vss slope_finger_input
+XMp reset in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ reset pfet
+Creset reset vss 8f $ slope output wire
+XMjn join in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line-joining logic
+XMjp join_p in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line-joining logic
+.ends slope_input
+
 * Power each block from its own source
 Vbench vdd 0 {vdd}
 Vline vdd_line 0 {vdd}
@@ -62,9 +86,9 @@ Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 sel_a0 sel_a1 sel
 Xchain_a a ina vdd_chain vss chain
 Xchain_b b inb vdd_chain vss chain
 
-* Load each chain with an assumed slope-control input
-Cload_a ina vss 15f
-Cload_b inb vss 15f
+* Load each chain with a slope control input
+Xload_a ina vdd vss slope_input
+Xload_b inb vdd vss slope_input
 
 .option reltol=1e-4 trtol=1
 
@@ -220,6 +244,11 @@ echo "wide_tap_step_max_ps = $&x"
 let parity = vector(16) - 2 * floor(vector(16) / 2)
 let route_offset = mean(fine_steps * (1 - 2 * parity))
 echo "fine_route_offset_ps = $&route_offset"
+let tap_to_chain = fine_delay - line[0,16]
+let x = mean(tap_to_chain)
+echo "tap_to_chain_ps = $&x"
+let x = vecmax(tap_to_chain) - vecmin(tap_to_chain)
+echo "tap_to_chain_spread_ps = $&x"
 let ratio = (wide_delay[16] - wide_delay[0]) / (fine_delay[16] - fine_delay[0])
 echo "span_ratio = $&ratio"
 
