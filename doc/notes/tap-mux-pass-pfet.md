@@ -4,7 +4,7 @@
 
 In the mux, each slice's isolating inverter drives the timed rising edge through the
 slice's transmission gate onto its route's bus. The restoring stage after the bus has a
-5.04 um nfet and a 0.42 um pfet, so it trips low on the rising bus.
+5.04 um nfet and a pfet of a quarter of that width or less, so it trips low on the rising bus.
 
 ## Symptom
 
