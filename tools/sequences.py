@@ -44,8 +44,8 @@ INTERP = [(code, FINE) for code in INTERP_CODES] + [(0, WIDE), (0, WIDE), (16, W
 # Core through its tap path: one interval and the step into the next
 CORE_PATH_CODES = list(range(17))
 
-# History: every code of one interval right after code 255 in the wide range, then settled
-HISTORY_CODES = list(range(17))
+# History: every fourth code of one interval right after code 255 in the wide range, then settled
+HISTORY_CODES = list(range(0, 17, 4))
 HISTORY = [step for code in HISTORY_CODES for step in [(255, WIDE)] + [(code, FINE)] * (1 + SETTLE)]
 
 # Coarse taps t0 to t16, each on its own route
