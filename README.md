@@ -24,42 +24,53 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 
 ## Results
 
-Every figure below is from transistor-level simulation of the schematic (with junction
-areas and estimated wire loads), made by one run of `.ci/run` on a clean clone, which ran
-`signoff run signoff/sumskew.toml` (2026-12-21, on the circuits of this revision). Nothing is
-extracted yet, and the model does not exist yet. That run ended on two rows of the pending
-list under which nothing failed any more (the interpolated DNL and the pair-enable fault),
-which were then removed. Rows marked open stand on the pending list, `signoff/pending`.
+Every figure below is from transistor-level simulation, made by one run of `.ci/run` on a
+clean clone of this project (2026-12-21, commit b7c74b8), which ran `signoff run` on both
+configurations. The core (slope controls, mirror and interpolator) is simulated from the
+capacitance-only extraction of its drawing. The rest of the macro is the schematic with
+junction areas and estimated wire loads. The model does not exist yet. Rows marked open
+stand on the pending list, `signoff/pending`. The commits after that run change no circuit.
+They list the open rows with these figures, and take the history row back from every code
+of an interval to every fourth code, because that run took 121 minutes.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 43.5 | 60.2 | 35.2 | `codes_fine` | met |
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.2 | 64.1 | 37.5 | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.14 | 0.07 | 0.33 | `interp` | met |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.6 | 4.2 | 9.2 | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 12.0 | | | `tap_inl` | open |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 2.77 | 2.43 | 2.82 | `interp` | open |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 11.3 | 7.2 | 15.7 | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 4.02 | | | `tap_inl` | open |
 | Full 256-code INL (LSB, model) | at most 3 | | | | `model` | not built |
 | Model against transistors (LSB) | at most 1 | | | | `codes_fine` | not built |
-| Wide span over fine span | 1.92 to 2.08 | 2.000 | 2.002 | 2.008 | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 2.02 | 3.93 | 1.36 | `supply_step` | met |
-| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.52 | | | `power` | met |
+| Wide span over fine span | 1.92 to 2.08 | 2.012 | 2.010 | 2.011 | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.61 | 3.57 | 1.09 | `supply_step` | met |
+| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.93 | | | `power` | open |
 | Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | `function` | met |
-| Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | `duty` | met |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.18 | 4.55 | 2.56 | `function` | open |
+| Same at 45 and 55 % reference duty | 0 | | 3 and 0 | | `duty` | open |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.39 | 4.77 | 2.76 | `function` | open |
 | Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.76 | 1.16 | `decoder` | met |
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | `core_path` | met |
-| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.15 | | | `core_path` | met |
-| Edge after code 255 wide against settled, codes 0, 4, 8, 12, 16 (LSB) | at most 0.25 | 0.03 | 0.04 | 0.34 | `history` | open |
-| Code 0 delay, fine and wide range (ns) | | 1.73, 1.84 | 2.53, 2.67 | 1.38, 1.48 | `function` | measured |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 3.08 | | | `core_path` | open |
+| Edge after code 255 wide against settled, codes 0 to 16 (LSB) | at most 0.25 | 0.06 | 0.21 | 0.20 | `history` | met |
+| Code 0 delay, wide range (ns) | | 2.02 | 2.83 | 1.65 | `function` | measured |
+| Drawn core alone, interpolated \|DNL\| (LSB, extracted) | at most 0.5 | 0.10 | 0.05 | 0.07 | `core_dnl` | met |
 
-The limits from the duty row down to the history row are the project's own. The duty range,
-full-scale delay and decoder settling follow the case of the reference duty in the design
-review. The core-path rows run at tt only and carry the two planted circuit faults, which
-both fail them. The history row holds each edge after an unlike code to its settled repeat.
-The logic bench, the reset test and the decoder's stock-flow rows are not built yet, and
-neither are the drawn core and its configuration.
+The limits from the duty row down to the history row, and the drawn core's row, are the
+project's own. The duty range, full-scale delay and decoder settling follow the case of the
+reference duty in the design review. The core-path rows run at tt only and carry the
+planted mux fault. The history row holds each edge after an unlike code to its settled
+repeat. In that run the settled repeats of the history row differed by up to 0.83 ps at
+ss_cold, so its figure is resolved to about a quarter of an LSB there. The logic bench,
+the reset test and the decoder's stock-flow rows are not built yet.
+
+The extracted core is the cause of the open interpolator, core-path, power and full-scale
+rows. Its drawing couples each slope input to the other slope control's bias and cascode
+lines, and it carries about 100 fF of wiring on each slope output and 136 fF on each slope
+input (notes on the bias-line coupling and on the slope output load). The same rows read
+0.14, 0.07 and 0.33 LSB, 1.52 mW and 4.55 ns on the schematic core with the first-cut tap
+path.
 
 ## Getting started
 
@@ -103,18 +114,38 @@ in `doc/notes/`.
 |---|---|---|---|
 | pre-skewed inverter | `circuit/psinv.spice` | `benches/blocks/line_steps.sp` | `line-element-step` |
 | delay line (line element, 11 lead-in, 32, 3 lead-out) | `circuit/line.spice` | `benches/blocks/line_steps.sp` | `line-element-step`, `line-lead-in` |
-| tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/coarse_path.sp` | |
-| 17:2 mux (slice, restoring stage) | `circuit/mux.spice` | `benches/blocks/coarse_path.sp` | |
-| buffer chain | `circuit/chain.spice` | `benches/blocks/coarse_path.sp` | |
+| tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset` |
+| 17:2 mux (slice, restoring stage) | `circuit/mux.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `tap-mux-pass-pfet` |
+| buffer chain | `circuit/chain.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `slope-reset-after-wide-code` |
 | slope control | `circuit/slope.spice` | `benches/blocks/slope_match.sp` | `slope-cascode-bias`, `slope-mirror-mismatch` |
 | bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
 | interpolator cell | `circuit/picell.spice` | `benches/blocks/core_interp.sp` | `interp-cell-threshold` |
 | interpolator and output stage | `circuit/interp.spice` | `benches/blocks/core_interp.sp` | `interp-boundary-step` |
-| core (slope controls, mirror, interpolator) | `circuit/core.spice` | `core_interp.sp`, `core_nobias.sp`, `core_range.sp` | `core-bias-settling` |
-| reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | |
-| supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp` | `bench-supply-step-landing` |
+| core (slope controls, mirror, interpolator) | `circuit/core.spice`, drawn by `layout/core.py` | `benches/core_dnl.sp`, `core_interp.sp`, `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `layout-*` |
+| reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | `slope-reset-after-wide-code` |
+| supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp`, `benches/history.sp` | `bench-supply-step-landing`, `supply-ringing-history` |
 | top | `circuit/sumskew.spice` | `benches/function.sp` | `bench-*` |
 | decoder | `logic/decoder.sv` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp` | `decoder-*` |
+
+## Drawn core
+
+The core (both slope controls, their mirror and the interpolator array, cell
+`sumskew_core`) is drawn by `layout/core.py` with klayout.db and judged on its own by
+`signoff/sumskew_core.toml`: DRC in KLayout and Magic, LVS in netgen, a capacitance-only
+extraction, and the interpolated DNL of the extracted core at every corner
+(`benches/core_dnl.sp`, from stand-in chains). The macro's configuration simulates the
+core from the same extraction. The core measures 125.3 by 104.0 um (13,030 um2, the LVS
+figure). Build the GDS and its picture with:
+
+    make layout layout-picture
+
+![Core layout](doc/img/core_layout.png)
+
+The fingers of the two slope controls are interleaved, a and b, in two rows with a dummy
+finger at each end, and the 32 interpolator cells alternate a and b in one row with a dummy
+cell at each end. The drawing is not yet fit for the macro's rows: it couples each slope
+input to the other control's bias lines, and its rows are long (notes on the bias-line
+coupling and on the slope output load).
 
 ## Layout of the repository
 
@@ -125,35 +156,41 @@ in `doc/notes/`.
 | `benches/` | the ngspice benches that `signoff` runs, and block benches under `blocks/` |
 | `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer |
 | `tests/` | tests of the tools, planted faults under `faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's layout script and its picture script |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table and the design notes |
 
 ## Bench times
 
 Each run is one ngspice process on one core. `signoff run` holds as many runs as the
 machine has cores, and each code sweep runs its three parts side by side beside them, so
-the machine is oversubscribed while the sweeps run. The run named above took 66 minutes
-for the whole `.ci/run` (61 minutes for the specification check, 4 for the planted faults)
-and 474 minutes of CPU on 8 cores, against the 45 minutes that CI should take. A repeat of the same run on the
-same machine took 75.6 minutes. This overrun stands on the pending list. The wall times below are from the same run, with the machine
-oversubscribed for much of it, so a run's wall time can exceed its CPU time.
+the machine is oversubscribed while the sweeps run. The run named above took 121
+minutes for the whole `.ci/run` (108 minutes for the specification check of the macro,
+4.5 for its planted fault, then 7.5 for the core's configuration) and 668 minutes of CPU on
+8 cores, against the 45 minutes that CI
+should take. Two other jobs of up to five ngspice processes ran on the same machine during
+its first 70 minutes. The overrun stands on the pending list. Since that run, `.ci/run`
+starts both configurations at once, and the history row takes every fourth code of its
+interval again (it took 15 to 17 minutes a corner with all 17 codes). The wall times below
+are from the same run.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
 |---|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | 24 to 25 | whole macro, decoder as transistors |
+| `function` | 3 corners | 25, and 2 with no bias | 29 to 30 | whole macro, decoder as transistors |
 | `duty` | ss_cold at 45 and 55 % duty | 13 | 9 to 10 | whole macro, decoder as transistors |
-| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 19 to 34, parts included | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | 20 to 21 | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | 8 to 11 | analog path, selects from sources |
-| `supply_step` | 3 corners | 10 | 9 to 12 | whole macro, decoder as transistors |
-| `power` | tt | 20 | 15 | whole macro, decoder as transistors |
-| `core_path` | tt, and once for each planted fault | 21 | 5 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 | 5 | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | 4 | decoder as transistors |
+| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | not recorded | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | 39 | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | 17 to 22 | analog path, selects from sources |
+| `supply_step` | 3 corners | 10 | 11 to 14 | whole macro, decoder as transistors |
+| `power` | tt | 20 | 17 | whole macro, decoder as transistors |
+| `core_path` | tt, and once for the planted fault | 21 | 5 | tap path and core from kit-buffered edges |
+| `history` | 3 corners | 72 (24 now) | 15 to 17 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | 3 | decoder as transistors |
+| `core_dnl` | 3 corners | 22, twice | 7 | extracted core from stand-in chains |
 
-A period of the whole macro costs about 27 s of one core at tt with KLU, most of it in
+A period of the whole macro on the schematic core cost about 27 s of one core at tt with KLU, most of it in
 device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap
-samples set the length of the run. Every run starts with a reset period and three
+samples set the length of the run. The extracted core was not timed on its own. Every run starts with a reset period and three
 warm-up periods at its first code, while the bias lines settle.
 
 The time step was tightened once at tt on the first cut, with `signoff sim` on copies of two

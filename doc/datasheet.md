@@ -51,26 +51,29 @@ asserted the decoder holds code 0 in the fine range.
 
 ## Characteristics
 
-Every figure is from transistor-level ngspice simulation of the schematic, with junction
-areas and estimated wire loads, in the sign-off run of 2026-12-21 on a clean clone of this
-revision (`signoff run signoff/sumskew.toml`). None is from an extracted layout or from the
-model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V,
-85 C). An LSB is a sixteenth of the coarse step of the range and corner.
+Every figure is from transistor-level ngspice simulation in the sign-off run of 2026-12-21
+on a clean clone of commit b7c74b8 (`signoff run signoff/sumskew.toml`). The core (slope
+controls, mirror and interpolator) is simulated from the capacitance-only extraction of
+its layout. The rest of the macro is the schematic, with junction areas and estimated wire
+loads. No figure is from the model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V,
+-40 C) and ff_hot (ff, 1.98 V, 85 C). An LSB is a sixteenth of the coarse step of the range
+and corner.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Coarse step, fine range (largest of 15) | code sweep | 43.5 | 60.2 | 35.2 | ps |
-| Fine LSB, fine range | span over 255 codes | 2.63 | 3.68 | 2.12 | ps |
-| Code 0 delay, fine / wide range | from `ref` to `out` | 1.73 / 1.84 | 2.53 / 2.67 | 1.38 / 1.48 | ns |
-| Code 255 delay, wide range | from `ref` to `out` | 3.18 | 4.55 | 2.56 | ns |
-| Span, codes 0 to 255, fine / wide | | 671 / 1342 | 938 / 1878 | 540 / 1085 | ps |
-| Wide span over fine span | | 2.000 | 2.002 | 2.008 | |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.14 | 0.07 | 0.33 | LSB |
-| Coarse-tap INL before trim | worst of 10 mismatch samples | 12.0 | | | LSB |
-| Code steps that fall | 64 sampled and 16 interpolated codes, fine | 0 | 0 | 0 | |
-| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 2.02 | 3.93 | 1.36 | % |
-| Supply power | 100 MHz, 16 codes, decoder included | 1.52 | | | mW |
+| Coarse step, fine range (largest of 15) | code sweep | 46.2 | 64.1 | 37.5 | ps |
+| Fine LSB, fine range | span over 255 codes | 2.68 | 3.77 | 2.16 | ps |
+| Code 0 delay, fine / wide range | from `ref` to `out` | 1.81 / 2.01 | 2.56 / 2.83 | 1.46 / 1.65 | ns |
+| Code 255 delay, wide range | from `ref` to `out` | 3.39 | 4.77 | 2.76 | ns |
+| Span, codes 0 to 255, fine / wide | | 684 / 1376 | 962 / 1933 | 552 / 1109 | ps |
+| Wide span over fine span | | 2.012 | 2.010 | 2.011 | |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 2.77 | 2.43 | 2.82 | LSB |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 4.02 | | | LSB |
+| Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.61 | 3.57 | 1.09 | % |
+| Supply power | 100 MHz, 16 codes, decoder included | 1.93 | | | mW |
 | Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.76 | 1.16 | ns |
+| Core area | drawn core, LVS figure | 13,030 | | | um2 |
 
 The full-scale INL over 256 codes is to come from the model, which is not built yet.
 
@@ -79,24 +82,32 @@ The full-scale INL over 256 codes is to come from the model, which is not built 
 ![Delay against code](img/delay_vs_code.png)
 
 Delay against code in both ranges at the three corners, from the `codes_fine` and
-`codes_wide` runs above (schematic).
+`codes_wide` runs above (core extracted, the rest schematic).
 
 ![Interpolated DNL](img/interp_dnl.png)
 
 DNL of each step of codes 0 to 32 (an even interval on route a, an odd one on route b,
 and the step into the next interval) at the three corners, from the `interp` runs above
-(schematic). The grey lines mark the 0.5 LSB limit.
+(core extracted, the rest schematic). The grey lines mark the 0.5 LSB limit.
 
-Both plots are written by `make plots` (`tools/plots.py`) from the run folders of a
+![Core layout](img/core_layout.png)
+
+The drawn core, written by `make layout-picture` from `layout/core.py`.
+
+The first two plots are written by `make plots` (`tools/plots.py`) from the run folders of a
 sign-off run.
 
 ## Limitations
 
-- The coarse-tap INL before trim is far over the 2.5 LSB that the specification allows.
-  The slope controls now match to about 0.7 ps (one sigma, a to b, at tt), and the offset
-  of the tap path through the mux and buffer chains sets the figure.
-- Code 255 in the wide range lands 4.55 ns after `ref` at ss_cold. At 45 % duty that is
-  still inside the high phase of `ref`, but with little margin.
-- At ff_hot, code 4 taken right after code 255 in the wide range lands 0.34 LSB from its
-  settled repeat. Every other code and corner stays within 0.1 LSB.
-- No layout exists yet, so there is no area and no extracted figure.
+- The drawn core couples each slope input to the other slope control's bias and cascode
+  lines through its wiring, so the late ramp starts early by a share of the coarse step
+  inside every interval. The interpolated DNL is 2.4 to 2.8 LSB on the extracted core,
+  against 0.07 to 0.33 LSB on the schematic, and the step into each next interval is
+  about four LSB long.
+- The extracted wiring of the core adds about 0.6 ns to every delay at ss_cold and takes
+  the supply power to 1.93 mW, over the 1.8 mW that the specification allows.
+- Code 255 in the wide range lands 4.77 ns after `ref` at ss_cold, after the high phase of
+  a 45 % duty reference, so those edges are lost at 45 % duty and ss_cold.
+- The coarse-tap INL before trim is 2.4 to 4.0 LSB over ten mismatch samples, over the
+  2.5 LSB that the specification allows. The restoring stage of each route sets most of the
+  offset between even and odd taps, and the pass gates most of the scatter between taps.
