@@ -10,7 +10,7 @@ time. The locked `rise_ratio` row only asks for at least 1.6 steps, and it is me
 
 | Circuit | Run | Ramp 10 to 90 % (ps) | Over the coarse step |
 |---|---|---|---|
-| fingers 7.35/1 um, schematic core with wire estimates | `interp`, ss_cold, sign-off run of the present slope controls | 252 | 4.24 |
+| fingers 7.35/1 um, schematic core with wire estimates | `interp`, ss_cold, sign-off run of the present slope controls | 249 | 4.24 |
 | same | `benches/blocks/core_interp.sp`, ss_cold (65 ps step) | 251 | 3.86 |
 | every finger device 1.4 times wider (source 10.29/1, cascode and range switch 5.88, input switch 2.94 um) | same block bench | 224 | 3.44 |
 | fingers 7.35/1 um, extracted core | `interp`, ss_cold, CI run of the extracted core | 423 | 7.17 |
