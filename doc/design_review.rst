@@ -119,7 +119,7 @@ and pending findings stand on the pending list.
      - CI takes 79 minutes.
      - CI time
      - KLU, the code sweeps split into runs side by side, and faults on short rows.
-     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt, both configurations side by side); open, as the last run took 121 minutes with the core simulated from its extraction
+     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt); open, as the last run took 121 minutes with the core simulated from its extraction
    * - F6
      - The planted faults re-run long benches, and the pair-enable fault cannot be caught
        while ``interp_dnl`` misses.

@@ -171,9 +171,9 @@ minutes for the whole `.ci/run` (108 minutes for the specification check of the 
 4.5 for its planted fault, then 7.5 for the core's configuration) and 668 minutes of CPU on
 8 cores, against the 45 minutes that CI
 should take. Two other jobs of up to five ngspice processes ran on the same machine during
-its first 70 minutes. The overrun stands on the pending list. Since that run, `.ci/run`
-starts both configurations at once, and the history row takes every fourth code of its
-interval again (it took 15 to 17 minutes a corner with all 17 codes). The wall times below
+its first 70 minutes. The overrun stands on the pending list. Since that run, the history
+row takes every fourth code of its interval again (it took 15 to 17 minutes a corner with
+all 17 codes). The wall times below
 are from the same run.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
