@@ -123,7 +123,7 @@ in `doc/notes/`.
 | bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
 | interpolator cell | `circuit/picell.spice` | `benches/blocks/core_interp.sp` | `interp-cell-threshold` |
 | interpolator and output stage | `circuit/interp.spice` | `benches/blocks/core_interp.sp` | `interp-boundary-step` |
-| core (slope controls, mirror, interpolator) | `circuit/core.spice`, drawn by `layout/core.py` | `benches/core_dnl.sp`, `core_interp.sp`, `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `layout-*` |
+| core (slope controls, mirror, interpolator) | `circuit/core.spice`, drawn by `layout/core.py` | `benches/blocks/core_interp.sp` (also the `core_dnl` row), `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `layout-*` |
 | reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | `slope-reset-after-wide-code` |
 | supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp`, `benches/history.sp` | `bench-supply-step-landing`, `supply-ringing-history` |
 | top | `circuit/sumskew.spice` | `benches/function.sp` | `bench-*` |
@@ -135,7 +135,7 @@ The core (both slope controls, their mirror and the interpolator array, cell
 `sumskew_core`) is drawn by `layout/core.py` with klayout.db and judged on its own by
 `signoff/sumskew_core.toml`: DRC in KLayout and Magic, LVS in netgen, a capacitance-only
 extraction, and the interpolated DNL of the extracted core at every corner
-(`benches/core_dnl.sp`, from stand-in chains). The macro's configuration simulates the
+(the `core_dnl` bench, which is the block bench `benches/blocks/core_interp.sp` with its stand-in chains). The macro's configuration simulates the
 core from the same extraction. The core measures 125.3 by 104.0 um (13,030 um2, the LVS
 figure). Build the GDS and its picture with:
 

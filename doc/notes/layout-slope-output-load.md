@@ -4,7 +4,7 @@
 
 On the extracted core the ramps on `sa` and `sb` take 1.7 to 1.8 times as long as on the
 schematic, and the measured LSB shrinks. The interpolated DNL still holds well inside its
-limit. Figures from `benches/core_dnl.sp` with `signoff sim`, nominal devices, on the
+limit. Figures from the `core_dnl` bench with `signoff sim` (then a copy of `benches/blocks/core_interp.sp` without its threshold probe; the block bench itself now serves the row and gave the same DNL at tt, 0.0983 LSB), nominal devices, on the
 schematic without wire loads and on the extraction:
 
 | Corner | Ramp 90 to 10 %, schematic (ps) | Ramp, extracted (ps) | LSB a early / b early, extracted (ps) | DNL, schematic / extracted (LSB) |
