@@ -29,8 +29,8 @@ Xunit1 iref icas iref vdd vss mirror_unit
 
 * Set the cascode gate
 * The long diode puts it about one saturation voltage above the source gate.
-XMcd0 icas icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode
-XMcd1 icas icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode
+XMcd0 icas icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode, short enough that the cascode stays saturated at ff_hot with 1.2 times the bias
+XMcd1 icas icas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak diode, short enough that the cascode stays saturated at ff_hot with 1.2 times the bias
 
 * Hold the shared nodes
 XCiref vss iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1.7 pF, takes the charge of the line switches

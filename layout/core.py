@@ -40,7 +40,7 @@ PFET_CAP = (10.0, 10.0)
 REFERENCE_HALF = (3.6, 1.0)
 CASCODE_HALF = (1.0, 1.0)
 UNIT = ((0.46, 0.15), (0.8, 1.0), (0.42, 0.15), (0.46, 0.15))
-CASCODE_DIODE = (0.42, 10.0)
+CASCODE_DIODE = (0.42, 8.0)
 REFERENCE_CAP = (20.0, 10.0)
 ICAS_CAP = (10.0, 5.0)
 
@@ -72,6 +72,9 @@ STUB = 0.40
 PAD_GAP = 0.40
 TRACK_PITCH = 0.42
 COLUMN_PITCH = 0.50
+MATCHED = ("sa", "sb", "ina", "inb")
+SIDE_COLUMNS = ["out_n_a", "join_a", "apart_a", "vss", "ina", "vss", "line_a", "cascode_a", "vss", "iref", "icas",
+                "pg"]
 ISLAND_GAP = 0.35
 
 class Sheet:
@@ -262,7 +265,7 @@ def draw_picell(sheet):
     # Bring the input up to its track
     in_x = centre[0] + 0.12
     sheet.square("mcon", in_x, upper_pad, CUT)
-    sheet.box("met1", in_x - 0.13, upper_pad - 0.145, in_x + 0.13, TRACK_SB + 0.16)
+    sheet.box("met1", in_x - 0.13, upper_pad - 0.145, in_x + 0.13, SHIELDS[1] + 0.16)
     sheet.label("met1", "in", in_x, TRACK_SA)
 
     # Take the enables down to the lower edge on met2
@@ -404,6 +407,11 @@ def draw_interp(layout, picell, ports):
             via_pad(cell, ports["in"], track, along=True)
             via_pad(cell, ports["sum"], TRACK_SUM, along=True)
 
+            # Lengthen the b riser alone, so no a riser ends under the sb track
+            # The a riser runs on to the shield between the tracks, for a like length.
+            if side:
+                cell.box("met1", ports["in"] - 0.13, SHIELDS[1], ports["in"] + 0.13, TRACK_SB + 0.16)
+
         # Cross the enables of a pair below the row
         a = sheet.moved((2 * pair + 1) * CELL_PITCH, 0)
         b_offset = CELL_PITCH
@@ -423,7 +431,7 @@ def draw_interp(layout, picell, ports):
     # Tie the end dummies off: in, sum and en_n high, en low
     for slot in (0, slots - 1):
         cell = sheet.moved(slot * CELL_PITCH, 0)
-        cell.box("met1", ports["in"] - 0.16, TRACK_SB, ports["in"] + 0.16, pfet_top + 0.4)
+        cell.box("met1", ports["in"] - 0.16, TRACK_SA, ports["in"] + 0.16, pfet_top + 0.4)
         cell.box("met1", ports["sum"] - 0.13, pfet_top - 0.2, ports["sum"] + 0.13, pfet_top + 0.4)
         for y in SHIELDS:
             via_pad(cell, ports["in"], y, along=True)
@@ -753,10 +761,15 @@ def channel(sheet, pins, pad, order, left, right):
             ends.append(high)
         levels[net] = pad + 0.55 + (len(order) + number) * TRACK_PITCH
 
-    # Bring every pin up to its track, and twins' stubs up to the higher twin
+    # Bring every pin up to its track
+    # The lower of the slope inputs and of the slope outputs runs on to the shield below its
+    # twin, so that both twins' stubs have nearly the same length and neither ends under the
+    # other's track.
     for x, y, net in pins:
-        partner = levels.get(twin(net) or "", 0.0)
-        stub(sheet, x, y, levels[net], max(partner, levels[net]))
+        top = levels[net]
+        if net in MATCHED and levels.get(twin(net), 0.0) > top:
+            top = levels[twin(net)] - TRACK_PITCH
+        stub(sheet, x, y, levels[net], top)
 
     # Draw the tracks, full width for the supplies
     extent = {}
@@ -775,20 +788,20 @@ def channel(sheet, pins, pad, order, left, right):
 
 def draw_slopes(sheet, base, detector, middle):
     """Finger rows, caps and logic, each row on its own rail with its channel above."""
+    # Channel orders: each slope input runs between vss shields, and each control's bias
+    # and cascode lines keep a shield between them and anything of the other control, so
+    # that the early ramp's start reaches the late control through nothing but its own line.
+    fingers_order = ["vss", "sb", "vss", "sa", "vss", "cascode_a", "line_a", "vss", "ina", "vss", "inb", "vss",
+                     "line_b", "cascode_b", "vss"]
+    logic_order = ["join_a", "apart_a", "out_n_a", "vss", "line_a", "cascode_a", "vss", "iref", "icas", "pg",
+                   "vss", "cascode_b", "line_b", "vss", "out_n_b", "apart_b", "join_b", "vss", "ina", "vss", "inb",
+                   "vss"]
     rows = [
-        ("vss", finger_row(range(4), "vdd", True),
-         ["vss", "sa", "vss", "sb", "vss", "cascode_a", "cascode_b", "line_a", "line_b", "ina", "inb",
-          "out_n_a", "out_n_b", "vdd"]),
-        ("vss", finger_row(range(4, FINGERS), "wide_n", False),
-         ["vss", "sa", "vss", "sb", "vss", "cascode_a", "cascode_b", "line_a", "line_b", "ina", "inb",
-          "wide_n", "vdd"]),
-        ("vss", cap_row(), ["line_a", "iref", "line_b"]),
-        ("vss", logic_n("a") + mirror_n() + logic_n("b"),
-         ["vss", "join_a", "join_b", "apart_a", "apart_b", "out_n_a", "out_n_b", "ina", "inb",
-          "line_a", "line_b", "cascode_a", "cascode_b", "iref", "icas", "pg", "ibias", "vdd"]),
-        ("vdd", logic_p("a") + mirror_p() + logic_p("b"),
-         ["vdd", "join_a", "join_b", "apart_a", "apart_b", "out_n_a", "out_n_b", "ina", "inb",
-          "line_a", "line_b", "cascode_a", "cascode_b", "iref", "icas", "pg"]),
+        ("vss", finger_row(range(4), "vdd", True), fingers_order + ["out_n_a", "vss", "out_n_b", "vdd"]),
+        ("vss", finger_row(range(4, FINGERS), "wide_n", False), fingers_order + ["wide_n", "vdd"]),
+        ("vss", cap_row(), ["line_a", "vss", "iref", "vss", "line_b"]),
+        ("vss", logic_n("a") + mirror_n() + logic_n("b"), ["vss"] + logic_order + ["ibias", "vdd"]),
+        ("vdd", logic_p("a") + mirror_p() + logic_p("b"), ["vdd"] + logic_order),
     ]
 
     def nets(elements):
@@ -830,15 +843,19 @@ def draw_slopes(sheet, base, detector, middle):
         for net in levels:
             if net not in ("vdd", "vss", "sa", "sb"):
                 shared[net] = shared.get(net, 0) + 1
-    joined = sorted(net for net, count in shared.items() if count > 1)
-    left_nets = [net for net in joined if not net.endswith("_b") and net != "inb"]
-    right_nets = [twin(net) for net in left_nets if twin(net) in joined]
-    columns = {}
-    for n, net in enumerate(left_nets):
-        columns[net] = low - 0.6 - n * COLUMN_PITCH
-    for n, net in enumerate(right_nets):
-        columns[net] = high + 0.6 + n * COLUMN_PITCH
-    for net, x in columns.items():
+    joined = {net for net, count in shared.items() if count > 1}
+
+    # Columns from the rows outwards, a on the left and b on the right. Each slope input
+    # runs between vss columns, and the shared mirror nets stay on the left behind a vss
+    # column, away from both inputs.
+    left_nets = [net for net in SIDE_COLUMNS if net == "vss" or net in joined]
+    right_nets = [twin(net) or net for net in left_nets if net == "vss" or twin(net) in joined]
+    placed = set(left_nets) | set(right_nets)
+    if joined - placed:
+        raise ValueError(f"no side column for {sorted(joined - placed)}")
+    columns = [(net, low - 0.6 - n * COLUMN_PITCH) for n, net in enumerate(left_nets)]
+    columns += [(net, high + 0.6 + n * COLUMN_PITCH) for n, net in enumerate(right_nets)]
+    for net, x in columns:
         levels = [levels[net] for levels, _ in tracks if net in levels]
         for rows_levels, extent in tracks:
             if net in rows_levels:
@@ -872,7 +889,7 @@ def draw_slopes(sheet, base, detector, middle):
     for net in ("ina", "inb", "wide_n", "ibias"):
         levels, extent = next((levels, extent) for levels, extent in tracks if net in levels)
         sheet.label("met2", net, extent[net][0] + 0.2, levels[net])
-    return {"vss_x": vss_x, "vdd_x": vdd_x, "top": top, "tracks": tracks, "left": min(columns.values()) - 0.3}
+    return {"vss_x": vss_x, "vdd_x": vdd_x, "top": top, "tracks": tracks, "left": min(x for _, x in columns) - 0.3}
 
 
 def draw_core(layout, interp, outstage):
@@ -883,9 +900,10 @@ def draw_core(layout, interp, outstage):
     slopes = draw_slopes(sheet, outstage["base"], outstage["detector"], middle)
     tracks = slopes["tracks"]
 
-    # Drop both slope outputs to the interpolator on equal met3 columns
-    # The finger rows hold sa and sb 0.84 um apart, as the interpolator does, so that
-    # both columns have the same length.
+    # Drop both slope outputs to the interpolator on met3 columns
+    # The finger rows hold sb below sa and the interpolator holds it above, so the sa
+    # column is 1.68 um longer. The longer b risers of the interpolator and the longer sa
+    # stubs of the finger rows balance the two outputs' wiring within 0.5 fF.
     for net, x, level in (("sa", middle - 3.2, TRACK_SA), ("sb", middle + 3.2, TRACK_SB)):
         highest = max(levels[net] for levels, _ in tracks if net in levels)
         for levels, extent in tracks:
