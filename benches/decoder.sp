@@ -116,9 +116,9 @@ Cload_pair_a_n15 pair_a_n15 vss 5f
 
 * Range loads
 * Both lines drive 34 tap-select gates of 0.84 um and 10 fF of wire. wide_n also drives
-* the eight 2.1 um range switches of the slope controls. Gates are taken at 1.8 fF/um.
+* the eight 8.4 um range switches of the slope controls. Gates are taken at 1.8 fF/um.
 Cload_wide wide vss 60f
-Cload_wide_n wide_n vss 90f
+Cload_wide_n wide_n vss 180f
 
 .control
 save v(clk) v(rst_n) v(vdd) sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7

@@ -16,7 +16,7 @@ XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=
 XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ untimed rising edge
 
 * Drive the slope control
-* The slope control input is eight 2.1 um finger switches with their pull-ups, the
+* The slope control input is eight 4.2 um finger switches with their pull-ups, the
 * 5.04 um reset pfet and the line-joining gates.
 XMN3 out x2 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ untimed falling edge, resets the slope control
 XMP3 out x2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ timed rising edge into the slope control

@@ -2,7 +2,7 @@
 
 .subckt mirror_unit drain cascode source_gate vdd vss
 XMc drain cascode x vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ finger cascode scaled to the unit current
-XMb x source_gate y vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ finger source at the same length and current density
+XMb x source_gate y vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.7 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ finger source at the same length and current density
 XMs y vdd z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of the input switch
 XMr z vdd vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ replica of the range switch
 .ends mirror_unit

@@ -1,12 +1,12 @@
 * Slope control
 
 .subckt slope_finger out cascode line in enable vdd vss
-XMc out cascode x vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ short cascode, little channel charge on its line
-XMb x line y vss sky130_fd_pr__nfet_01v8 w=7.35 l=1 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ long source, area from the kit's mismatch expressions for the a-to-b offset
-XMs y in z vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ input switch at the rail side, so no inner node faces out
+XMc out cascode x vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ short cascode, little channel charge on its line
+XMb x line y vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.7 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ long source, area from the kit's mismatch expressions for the a-to-b offset, no longer, as its channel charge is cycled every period
+XMs y in z vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ input switch at the rail side, so no inner node faces out
 XMu y in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the source node at vdd between ramps
 XMk x line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds x at one level between ramps
-XMr z enable vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ range switch, same drop as its replica in the mirror
+XMr z enable vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ range switch, same drop as its replica in the mirror
 .ends slope_finger
 
 .subckt slope in iref icas wide_n out vdd vss
@@ -29,9 +29,9 @@ XMcn icas join cascode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMcp icas apart cascode vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the line only needs its level kept
 
 * Hold the lines through the ramp
-XCline0 vss line vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.3 pF
-XCline1 vss line vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.3 pF, with its twin a droop of about 35 mV at tt
-XCcas vss cascode vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pF
+XCline0 vss line vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 6.6 pF
+XCline1 vss line vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 6.6 pF, with its twin a droop of about 20 mV at tt
+XCcas vss cascode vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.6 pF
 
 * Reset the output unstarved
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ resets codes 254 and 255 wide within the low half period at ss_cold and 55 % duty

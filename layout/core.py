@@ -15,10 +15,10 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # Slope finger, width and length in um
-FINGER_CASCODE = (4.2, 0.15)
-FINGER_SOURCE = (7.35, 1.0)
-FINGER_SWITCH = (2.1, 0.15)
-FINGER_RANGE = (4.2, 0.15)
+FINGER_CASCODE = (8.4, 0.15)
+FINGER_SOURCE = (10.4, 0.7)
+FINGER_SWITCH = (4.2, 0.15)
+FINGER_RANGE = (8.4, 0.15)
 FINGER_KEEPER = (0.42, 2.0)
 FINGER_PARK = (0.42, 0.15)
 FINGERS = 8
@@ -29,8 +29,8 @@ OUT_INVERTER = (0.42, 0.42, 1.0)
 LOGIC_N = 0.42
 LOGIC_P = 0.84
 LINE_SWITCH = (0.42, 0.15)
-LINE_CAP = (20.0, 20.0)
-CASCODE_CAP = (10.0, 10.0)
+LINE_CAP = (40.0, 20.0)
+CASCODE_CAP = (10.0, 20.0)
 
 # Mirror
 PIN_DIODE = (2.0, 1.0)
@@ -39,7 +39,7 @@ PFET_DIODE = (1.0, 1.0)
 PFET_CAP = (10.0, 10.0)
 REFERENCE_HALF = (3.6, 1.0)
 CASCODE_HALF = (1.0, 1.0)
-UNIT = ((0.46, 0.15), (0.8, 1.0), (0.42, 0.15), (0.46, 0.15))
+UNIT = ((0.46, 0.15), (0.56, 0.7), (0.42, 0.15), (0.46, 0.15))
 CASCODE_DIODE = (0.42, 8.0)
 REFERENCE_CAP = (20.0, 10.0)
 ICAS_CAP = (10.0, 5.0)
@@ -60,7 +60,11 @@ UPPER_PAD = 2.665
 PFET_BOTTOM = 2.99
 CELL_HEIGHT = 6.19
 TRACK_SA = 3.52
-TRACK_SB = 4.36
+TRACK_SB = 1.43
+SB_WIDTH = 0.30
+STRAP_VIA = 2.10
+SB_SHIELDS = (0.76, 2.10)
+SB_COLUMN = 3.2
 TRACK_SUM = 5.40
 SUM_WIDTH = 0.14
 SHIELDS = (3.10, 3.94, 4.78)
@@ -262,11 +266,11 @@ def draw_picell(sheet):
     sheet.box("met1", drain - 0.13, TRACK_SUM - 0.295, drain + 0.13, TRACK_SUM + 0.16)
     sheet.label("met1", "sum", drain, TRACK_SUM)
 
-    # Bring the input up to its track
+    # Land the input on met1, the row takes it to its track
     in_x = centre[0] + 0.12
     sheet.square("mcon", in_x, upper_pad, CUT)
-    sheet.box("met1", in_x - 0.13, upper_pad - 0.145, in_x + 0.13, SHIELDS[1] + 0.16)
-    sheet.label("met1", "in", in_x, TRACK_SA)
+    sheet.box("met1", in_x - 0.13, upper_pad - 0.145, in_x + 0.13, upper_pad + 0.145)
+    sheet.label("met1", "in", in_x, upper_pad)
 
     # Take the enables down to the lower edge on met2
     enable_n_x = 2.20
@@ -283,7 +287,7 @@ def draw_picell(sheet):
 
     sheet.label("met1", "vss", 0.3, 0.2)
     sheet.label("met1", "vdd", 0.3, CELL_HEIGHT - 0.2)
-    return {"in": in_x, "sum": drain, "en": centre[2], "en_n": enable_n_x,
+    return {"in": in_x, "sum": drain, "en": centre[2], "en_n": enable_n_x, "tie": centre[1],
             "en_n_pad": centre[2] - 0.12, "upper_pad": upper_pad}
 
 
@@ -387,30 +391,49 @@ def draw_interp(layout, picell, ports):
     for slot in range(slots):
         interp.insert(db.DCellInstArray(picell.cell_index(), db.DTrans(slot * CELL_PITCH, 0)))
 
-    # Run the tracks over the pfets, the inputs between shields
-    # The shields keep both inputs off the summing node and give a and b the same
-    # neighbours. They are tied high on the dummies. The summing track is narrow and
-    # well clear of its shield, because its load sets the interpolator's linearity.
+    # Run sa over the pfets between shields and sb on met3 over the nfets
+    # The two inputs then never cross, so neither ramp pulls the other along. The shields
+    # keep sa off the summing node and are tied high on the dummies. The summing track is
+    # narrow and well clear of its shield, because its load sets the interpolator's
+    # linearity.
     middle = width / 2
-    for y in (TRACK_SA, TRACK_SB):
-        sheet.box("met2", CELL_PITCH, y - TRACK_WIDTH / 2, width - CELL_PITCH, y + TRACK_WIDTH / 2)
+    sheet.box("met2", CELL_PITCH, TRACK_SA - TRACK_WIDTH / 2, width - CELL_PITCH, TRACK_SA + TRACK_WIDTH / 2)
+    sheet.box("met3", CELL_PITCH, TRACK_SB - SB_WIDTH / 2, width - CELL_PITCH, TRACK_SB + SB_WIDTH / 2)
     sheet.box("met2", CELL_PITCH, TRACK_SUM - SUM_WIDTH / 2, width - CELL_PITCH, TRACK_SUM + SUM_WIDTH / 2)
     for y in SHIELDS:
         sheet.box("met2", 0, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2)
     sheet.label("met2", "sa", CELL_PITCH + 0.3, TRACK_SA)
-    sheet.label("met2", "sb", CELL_PITCH + 0.3, TRACK_SB)
+    sheet.label("met3", "sb", CELL_PITCH + 0.3, TRACK_SB)
+
+    # Shield sb on met3 as the shields on met2 do sa, open where the sb column comes down
+    # Each piece is tied to the vss tie of the pfet cascode gate in every eighth cell.
+    column = middle + SB_COLUMN
+    for y in SB_SHIELDS:
+        pieces = [(CELL_PITCH, width - CELL_PITCH)]
+        if y > TRACK_SB:
+            pieces = [(CELL_PITCH, column - 0.465), (column + 0.465, width - CELL_PITCH)]
+        for x1, x2 in pieces:
+            sheet.box("met3", x1, y - SB_WIDTH / 2, x2, y + SB_WIDTH / 2)
+        for slot in range(3, slots - 1, 8):
+            x = slot * CELL_PITCH + ports["tie"]
+            if any(x1 + 0.2 < x < x2 - 0.2 for x1, x2 in pieces):
+                via2_stack(sheet, x, y)
 
     # Place the cells, a and b in turn
     for pair in range(PAIRS):
-        for side, track in ((0, TRACK_SA), (1, TRACK_SB)):
+        for side in (0, 1):
             cell = sheet.moved((2 * pair + 1 + side) * CELL_PITCH, 0)
-            via_pad(cell, ports["in"], track, along=True)
             via_pad(cell, ports["sum"], TRACK_SUM, along=True)
 
-            # Lengthen the b riser alone, so no a riser ends under the sb track
-            # The a riser runs on to the shield between the tracks, for a like length.
+            # Take a up to its track and b down to its own
+            # The a riser runs on to the shield above its track, for a like length.
+            x, pad = ports["in"], ports["upper_pad"]
             if side:
-                cell.box("met1", ports["in"] - 0.13, SHIELDS[1], ports["in"] + 0.13, TRACK_SB + 0.16)
+                cell.box("met1", x - 0.13, TRACK_SB, x + 0.13, pad)
+                via2_stack(cell, x, TRACK_SB)
+            else:
+                cell.box("met1", x - 0.13, pad, x + 0.13, SHIELDS[1] + 0.16)
+                via_pad(cell, x, TRACK_SA, along=True)
 
         # Cross the enables of a pair below the row
         a = sheet.moved((2 * pair + 1) * CELL_PITCH, 0)
@@ -431,7 +454,7 @@ def draw_interp(layout, picell, ports):
     # Tie the end dummies off: in, sum and en_n high, en low
     for slot in (0, slots - 1):
         cell = sheet.moved(slot * CELL_PITCH, 0)
-        cell.box("met1", ports["in"] - 0.16, TRACK_SA, ports["in"] + 0.16, pfet_top + 0.4)
+        cell.box("met1", ports["in"] - 0.16, ports["upper_pad"], ports["in"] + 0.16, pfet_top + 0.4)
         cell.box("met1", ports["sum"] - 0.13, pfet_top - 0.2, ports["sum"] + 0.13, pfet_top + 0.4)
         for y in SHIELDS:
             via_pad(cell, ports["in"], y, along=True)
@@ -448,11 +471,13 @@ def draw_interp(layout, picell, ports):
     sheet.square("mcon", riser, CELL_HEIGHT + taps["pad"], CUT)
     sheet.box("met2", riser - 0.15, TRACK_SUM - 0.15, riser + 0.15, CELL_HEIGHT + taps["pad"] + 0.16)
 
-    # Join the two vss rails on met3
+    # Join the two vss rails on met3, from met2 above the sb track
     strap = middle + 0.8
-    via2_stack(sheet, strap, 0.205)
+    via_pad(sheet, strap, 0.205)
+    sheet.box("met2", strap - 0.13, 0.045, strap + 0.13, STRAP_VIA)
+    track_stop(sheet, strap, STRAP_VIA)
     via2_stack(sheet, strap, CELL_HEIGHT + taps["rail"])
-    sheet.box("met3", strap - 0.165, 0.04, strap + 0.165, CELL_HEIGHT + taps["rail"] + 0.165)
+    sheet.box("met3", strap - 0.165, STRAP_VIA - 0.165, strap + 0.165, CELL_HEIGHT + taps["rail"] + 0.165)
 
     sheet.label("met1", "vdd", 0.3, CELL_HEIGHT - 0.2)
     sheet.label("met1", "vss", 0.3, 0.2)
@@ -901,21 +926,19 @@ def draw_core(layout, interp, outstage):
     tracks = slopes["tracks"]
 
     # Drop both slope outputs to the interpolator on met3 columns
-    # The finger rows hold sb below sa and the interpolator holds it above, so the sa
-    # column is 1.68 um longer. The longer b risers of the interpolator and the longer sa
-    # stubs of the finger rows balance the two outputs' wiring within 0.5 fF.
-    for net, x, level in (("sa", middle - 3.2, TRACK_SA), ("sb", middle + 3.2, TRACK_SB)):
+    # The sb column runs on down to its met3 track under the row's nfets.
+    for net, x, level in (("sa", middle - SB_COLUMN, TRACK_SA), ("sb", middle + SB_COLUMN, TRACK_SB)):
         highest = max(levels[net] for levels, _ in tracks if net in levels)
         for levels, extent in tracks:
             if net in levels:
                 track_stop(sheet, x, levels[net])
-        track_stop(sheet, x, level)
+        if net == "sa":
+            track_stop(sheet, x, level)
         sheet.box("met3", x - 0.165, level, x + 0.165, highest)
 
     # Run the supply straps down to the interpolator rails
-    via2_stack(sheet, slopes["vss_x"], 0.205)
     via2_stack(sheet, slopes["vdd_x"], CELL_HEIGHT - 0.205)
-    for x, bottom in ((slopes["vss_x"], 0.04), (slopes["vdd_x"], CELL_HEIGHT - 0.37)):
+    for x, bottom in ((slopes["vss_x"], STRAP_VIA - 0.165), (slopes["vdd_x"], CELL_HEIGHT - 0.37)):
         sheet.box("met3", x - 0.165, bottom, x + 0.165, slopes["top"])
 
     # Repeat the interpolator's port labels in the top cell

@@ -10,9 +10,9 @@
 * Every gate on a slope control's input, with the finger switch and pull-up driving the
 * finger's source node as they do in the slope control.
 .subckt slope_finger_input in vdd vss
-XMs source in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ finger input switch
+XMs source in vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ finger input switch
 XMu source in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ finger pull-up
-Csource source vss 2.1f $ source junction of the 7.35/1 um current source
+Csource source vss 3f $ source junction of the 10.4/0.7 um current source
 .ends slope_finger_input
 
 .subckt slope_input in vdd vss

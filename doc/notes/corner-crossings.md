@@ -251,6 +251,22 @@ charges need not cancel). Either change must be checked with `slope_kick` at ff_
 times the bias and with `interp` at every corner, because the late shift feeds the step
 into the next interval.
 
+## Changes after the crossings
+
+The cascode diodes of `mirror` are now 0.42/8 um. `slope_headroom` on the tree with that
+mirror and the original fingers read a cascode margin of 45.8 mV (69.6 mV with the
+shifted draw) at ff_hot with 1.2 times the bias, and a source margin of 99.5 mV (55.8 mV)
+at ss_cold, as in the diode table. With the fingers of twice the width that followed
+(note on the ramp speed) the same cases read 56.1 mV (79.9 mV) and 105.1 mV (61.6 mV).
+
+A shared reference capacitor of twice the area (`XCiref` at 20/20 um) was tried against
+the late shift at ff_hot with 0.8 times the bias. `slope_kick` at a 2.5 ps step read a
+late shift of 0.227 ps, against 0.225 ps with the present capacitor, so the shift does not
+come through the shared node and the change was not taken. With the fingers of twice the
+width the same case reads 0.039 ps, well within the 0.21 ps allowance.
+
+The crossings were not run again on the redesigned tap path or on the extracted core.
+
 ## Runs
 
 | Runs | Corners | Settings |

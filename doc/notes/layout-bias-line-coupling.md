@@ -20,22 +20,63 @@ the tree) separate the tap path from the core:
 | first cut | extracted | 2.07, 2.15, 10.59, 2.01, 2.01 |
 | redesigned | schematic with estimated wire loads | 2.82, 2.81, 1.44, 2.63, 2.61 |
 
-The boundary step follows the extracted core. Inside an interval the early route's input
-rises about a coarse step before the late one, and in the drawing the slope inputs and the
-bias lines of the two slope controls run side by side across the interleaved finger rows.
-The extraction (capacitance only) gives 33.1 fF between `ina` and `inb`, 19.5 fF between
-`ina` and the bias line of slope control b, 31.7 fF between the two bias lines and 26.3 fF
-between the two cascode lines. The early input's edge therefore kicks the late slope
-control's bias through wiring, which the idle-only join of the lines was built to prevent,
-and the late ramp comes early by a share of the coarse step in every code of the interval
-but not in the first code of the next. The stand-in chains of `core_dnl` drive their inputs
-with slower edges, and that bench does not separate the two cases the same way.
+The boundary step follows the extracted core. Within an interval the early slope control
+starts about a coarse step before the late one. Anything that lets one ramp move the other
+shifts the late ramp in every code of the interval but not in the first code of the next,
+where the roles change. That step is then too long or too short by the shift.
+
+The first drawing gave the ramps two such paths. The slope inputs and the bias and cascode
+lines of both controls ran side by side in the channels over the finger rows, and the
+extraction (capacitance only) gave 33.1 fF between `ina` and `inb`, 19.5 fF between `ina`
+and the bias line of control b, 31.7 fF between the bias lines and 26.3 fF between the
+cascode lines. The side columns that join the rows also put `ina` between the columns of
+`iref` and `icas`. Second, the two slope outputs met at every crossing of a stub or riser
+with the other output's track, 3.1 fF in all.
+
+The slope-kick block bench shows the mechanism without the tap path. A copy of
+`benches/blocks/slope_kick.sp` was pointed at the extracted netlist and shortened to three
+periods (tt). It reports how far each ramp's mid-rail crossing moves when the other
+control also ramps.
+
+| Core in the copy | Early ramp moved (ps) | Late ramp moved (ps) |
+|---|---|---|
+| schematic with 100 fF on each slope output and 150 fF on each slope input | -0.02 | -0.03 |
+| first drawing, extracted | -14.3 | -13.4 |
+| drawing below, extracted | -1.56 | -3.21 |
+| drawing below, extracted, with the 2.2 fF between `sa` and `sb` deleted | 0.18 | -0.55 |
+
+The loads alone do nothing, and the remaining shift comes from the slope outputs'
+coupling. Each ramp runs from a current source into a node of about 250 fF, so a few
+femtofarads to the other ramp pull it along. The shift is the coupled charge over the
+ramp current, which is why more current also reduces it.
 
 ## Fix
 
-Not made in this revision. The slope inputs must be shielded from both bias and cascode
-lines, and each control's bias and cascode lines from the other control's, in the finger
-rows of `layout/core.py`, and the slope-output wiring shortened (see the note on the slope
-output load). The `interp_dnl` row stands on the pending list with the figures above. The
-schematic run above also shows the redesigned tap path's boundary step 1.4 ps short of the
-others (0.5 LSB), which is to be checked once the drawing is mended.
+The channels and the side columns were reordered in `layout/core.py`.
+
+- Each slope input runs between vss shields in every channel and in the side columns.
+- Each control's bias and cascode lines keep a vss shield between them and every net of the
+  other control. The shared mirror nets (`iref`, `icas`, `pg`) sit behind a vss column on
+  the left, away from both inputs.
+- Only the slope inputs and outputs extend their stubs for equal length, and then only to
+  the shield below the twin's track, so no stub ends under the other control's track. The
+  interpolator's a risers end under the shield between the two tracks.
+- The finger rows hold `sb` below `sa`, so the longer sa stubs there balance the longer b
+  risers of the interpolator. The two outputs carry 101.2 and 100.7 fF of wiring.
+
+Cross-coupling between the controls fell from 140 fF to 20 fF. The largest terms left are
+`sa` to `sb` (2.2 fF) and the two bias lines (1.7 fF). `interp` at tt (codes 13 to 18, as
+above) then read these steps:
+
+| Change | Steps 13-14, 14-15, 15-16, 16-17, 17-18 (ps) |
+|---|---|
+| shielded channels | 2.49, 2.45, 5.32, 2.39, 2.42 |
+| and the side columns | 2.49, 2.44, 5.25, 2.48, 2.46 |
+| and the slope outputs' stubs and risers, with the cascode diodes at l=8 | 2.77, 2.75, 5.13, 2.23, 2.23 |
+| and fingers of twice the width (note on the ramp speed) | 2.81, 2.79, 3.72, 2.38, 2.39 |
+
+The last row leaves the boundary step 0.9 ps long against its interval, about 0.3 LSB.
+The slope outputs still cross each other's tracks at each b riser of the interpolator and
+each sa stub of the finger rows. Taking `sb` to a track of its own below the interpolator
+cells would remove the crossings in the interpolator, and is the next step if the row
+needs it.
