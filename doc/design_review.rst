@@ -24,7 +24,7 @@ and pending findings stand on the pending list.
        boundary, so the boundary step reverses at tt for an offset over 2.5 ps.
      - monotonicity, DNL
      - Even taps on a, odd taps on b; pair j takes the late route when j < f.
-     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; ``interp_dnl`` is open on the extracted core (2.4 to 2.8 LSB, note on the bias-line coupling) and ``tap_inl`` is open at 4.02 LSB, so the model's per-tap errors are pending
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; ``interp_dnl`` is open on the extracted core (0.23 to 0.55 LSB, note on the bias-line coupling) and ``tap_inl`` is open at 3.97 LSB, so the model's per-tap errors are pending
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
@@ -63,7 +63,7 @@ and pending findings stand on the pending list.
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - ``tap_inl`` in CI, unmet at 4.02 LSB on the redesigned tap path and on the pending list (F4); ``model_match`` is pending
+     - ``tap_inl`` in CI, unmet at 3.97 LSB on the redesigned tap path and on the pending list (F4); ``model_match`` is pending
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
@@ -74,13 +74,13 @@ and pending findings stand on the pending list.
      - The mismatch budget ignored the kit's small-device penalty.
      - tap INL, model INL
      - Line and tap-path nfets of at least 0.84 um, budgets from the kit's expressions.
-     - ``tap_inl`` with 10 samples in CI, open at 4.02 LSB (F4); ``model_inl`` with 3 samples is pending
+     - ``tap_inl`` with 10 samples in CI, open at 3.97 LSB (F4); ``model_inl`` with 3 samples is pending
    * - D1
      - With 35 % reference duty, code 255 in the wide range at ss_cold rises after
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
      - lost output edge
      - The reference duty is stated as 45 to 55 %. The project holds code 255 in the wide range under 4.0 ns and the decoder's outputs within 3.0 ns of the falling reference edge.
-     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.76 ns at ss_cold) and ``wide_full_scale`` in CI; open, as code 255 wide takes 4.77 ns at ss_cold on the extracted core and its edges are lost at 45 % duty (3 errors, none at 55 %)
+     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.75 ns at ss_cold) and ``wide_full_scale`` in CI; ``function_duty`` is met (no error at 45 or 55 %), and ``wide_full_scale`` is open, as code 255 wide takes 4.56 ns at ss_cold on the extracted core
    * - D2
      - The first edge after a wide-to-fine change lands late while the bias line
        recovers from the fingers' gates being switched.
@@ -93,39 +93,39 @@ and pending findings stand on the pending list.
        a 10.6 ps offset sigma and 11.9 LSB of tap INL.
      - tap INL
      - Long sources and reference units sized with the kit's mismatch expressions.
-     - ``benches/blocks/slope_match.sp`` over seeds 1 to 10 at tt (slope controls and cells 1.13 ps sigma, note on the mirror mismatch) and ``tap_inl`` with 10 samples in CI, which stays open at 4.02 LSB through the tap path (F4)
+     - ``benches/blocks/slope_match.sp`` over seeds 1 to 10 at tt (slope controls and cells 1.13 ps sigma, note on the mirror mismatch; 0.39 ps at seed 4 with the present fingers) and ``tap_inl`` with 10 samples in CI, which stays open at 3.97 LSB through the tap path (F4)
    * - F2
      - One ramp's start slows the other through the transmission gates that join their
        bias lines, 3.9 to 4.4 ps at ff_hot, and ``interp_dnl`` reads 0.78 LSB there.
      - DNL
      - No low-impedance join between the lines, and no net charge drawn from a line at the
        start of a ramp.
-     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp``; met on the schematic (0.14, 0.07 and 0.33 LSB), open on the extracted core (2.77, 2.43 and 2.82 LSB), whose wiring brings the kick back (note on the bias-line coupling)
+     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp``, also run on the extracted core; met on the schematic (0.14, 0.07 and 0.33 LSB), and 0.23, 0.40 and 0.55 LSB on the present extracted core, whose first drawing had brought the kick back through its wiring (2.77, 2.43 and 2.82 LSB, note on the bias-line coupling); open at ff_hot
    * - F3
      - Edges depend on the code history by up to 1.6 LSB, and the range-change check
        compares with the very next period only.
      - misplaced edge, DNL
      - A range-change check against a settled edge, a warm-up as long as the line
        recovery, and a history row.
-     - ``function`` in CI, which compares the first edge after each range change with the edge two periods later (no error at any corner), three warm-up periods in every bench, and the ``history`` row in CI, met at 0.06, 0.21 and 0.20 LSB after the decoupling was damped (note on the supply ringing); covered
+     - ``function`` in CI, which compares the first edge after each range change with the edge two periods later (no error at any corner), three warm-up periods in every bench, and the ``history`` row in CI, met at 0.06, 0.21 and 0.20 LSB after the decoupling was damped (note on the supply ringing), and open at 0.33, 0.03 and 0.37 LSB since the present fingers and drawing, on the pending list
    * - F4
      - The mux path takes about 250 ps with small devices, and one sample spreads its taps
        from 244 to 265 ps.
      - tap INL
      - A tap path whose every stage sees a fast edge, each timed device sized from the
        kit's mismatch expressions (a 5.04 um restoring nfet per route, wide pass pfets).
-     - ``benches/blocks/tap_offset.sp`` over seeds 1 to 10 (note on the tap path offset: route offset sigma from 13.4 to 1.9 ps, per-tap scatter from 4.6 to 1.6 ps rms) and ``tap_inl`` in CI, 2.37 to 4.02 LSB against 3.3 to 12.0 on the first cut; open, on the pending list
+     - ``benches/blocks/tap_offset.sp`` over seeds 1 to 10 (note on the tap path offset: route offset sigma from 13.4 to 1.9 ps, per-tap scatter from 4.6 to 1.6 ps rms) and ``tap_inl`` in CI, 1.29 to 3.97 LSB against 3.3 to 12.0 on the first cut; open, on the pending list
    * - F5
      - CI takes 79 minutes.
      - CI time
      - KLU, the code sweeps split into runs side by side, and faults on short rows.
-     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt); open, as the last run took 121 minutes with the core simulated from its extraction
+     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt); open, as the last run took 93 minutes with the core simulated from its extraction
    * - F6
      - The planted faults re-run long benches, and the pair-enable fault cannot be caught
        while ``interp_dnl`` misses.
      - CI time, faults
      - Faults aimed at a short row of their own.
-     - the mux fault on the ``core_path`` row at tt in CI, and the pair-enable fault, which now edits the drawn core's schematic and is caught by its LVS in ``signoff/sumskew_core.toml``; covered
+     - the mux fault on the ``core_path`` row at tt in CI, and the pair-enable fault, which now edits the drawn core's schematic and is caught by its LVS in ``signoff/sumskew_core.toml`` beside the layout fault that swaps the interpolator's inputs; covered
    * - F7
      - The supply-step figure moves by more than its margin with the solver, and the step
        lands at e8 only.

@@ -25,54 +25,53 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 ## Results
 
 Every figure below is from transistor-level simulation, made by one run of `.ci/run` on a
-clean clone of this project (2026-12-21, commit b7c74b8), which ran `signoff run` on both
+clean clone of this project (2026-12-21, commit fca4de1), which ran `signoff run` on both
 configurations. The core (slope controls, mirror and interpolator) is simulated from the
 capacitance-only extraction of its drawing. The rest of the macro is the schematic with
 junction areas and estimated wire loads. The model does not exist yet. Rows marked open
-stand on the pending list, `signoff/pending`. The commits after that run change no circuit.
-They list the open rows with these figures, and take the history row back from every code
-of an interval to every fourth code, because that run took 121 minutes.
+stand on the pending list, `signoff/pending`. The commits after that run change no circuit
+or bench. They bring the pending list and the documents to that run's figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.2 | 64.1 | 37.5 | `codes_fine` | met |
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.3 | 65.2 | 37.0 | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 2.77 | 2.43 | 2.82 | `interp` | open |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 11.3 | 7.2 | 15.7 | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 4.02 | | | `tap_inl` | open |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.23 | 0.40 | 0.55 | `interp` | open |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.27 | 3.86 | 8.61 | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.97 | | | `tap_inl` | open |
 | Full 256-code INL (LSB, model) | at most 3 | | | | `model` | not built |
 | Model against transistors (LSB) | at most 1 | | | | `codes_fine` | not built |
-| Wide span over fine span | 1.92 to 2.08 | 2.012 | 2.010 | 2.011 | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.61 | 3.57 | 1.09 | `supply_step` | met |
-| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 1.93 | | | `power` | open |
+| Wide span over fine span | 1.92 to 2.08 | 2.005 | 2.008 | 2.012 | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.82 | 3.88 | 1.20 | `supply_step` | met |
+| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 2.10 | | | `power` | open |
 | Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | `function` | met |
-| Same at 45 and 55 % reference duty | 0 | | 3 and 0 | | `duty` | open |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.39 | 4.77 | 2.76 | `function` | open |
-| Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.76 | 1.16 | `decoder` | met |
+| Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | `duty` | met |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.21 | 4.56 | 2.59 | `function` | open |
+| Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.75 | 1.22 | `decoder` | met |
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | `core_path` | met |
-| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 3.08 | | | `core_path` | open |
-| Edge after code 255 wide against settled, codes 0 to 16 (LSB) | at most 0.25 | 0.06 | 0.21 | 0.20 | `history` | met |
-| Code 0 delay, wide range (ns) | | 2.02 | 2.83 | 1.65 | `function` | measured |
-| Drawn core alone, interpolated \|DNL\| (LSB, extracted) | at most 0.5 | 0.10 | 0.05 | 0.07 | `core_dnl` | met |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.31 | | | `core_path` | met |
+| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.33 | 0.03 | 0.37 | `history` | open |
+| Code 0 delay, fine / wide range (ns) | | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | `codes_fine`, `codes_wide` | measured |
+| Drawn core alone, interpolated \|DNL\| (LSB, extracted) | at most 0.5 | 0.07 | 0.05 | 0.10 | `core_dnl` | met |
 
 The limits from the duty row down to the history row, and the drawn core's row, are the
 project's own. The duty range, full-scale delay and decoder settling follow the case of the
 reference duty in the design review. The core-path rows run at tt only and carry the
 planted mux fault. The history row holds each edge after an unlike code to its settled
-repeat. In that run the settled repeats of the history row differed by up to 0.83 ps at
-ss_cold, so its figure is resolved to about a quarter of an LSB there. A `signoff sim` of
-the history bench on the final revision, with every fourth code, read 0.07, 0.16 and
-0.13 LSB at tt, ss_cold and ff_hot (extracted core). The logic bench,
-the reset test and the decoder's stock-flow rows are not built yet.
+repeat. Its settled repeats differed by up to 0.26 ps at ff_hot (0.05 ps at tt), and its
+shift changes sign from code to code, so its cause is still open. The logic bench, the
+reset test and the decoder's stock-flow rows are not built yet.
 
-The extracted core is the cause of the open interpolator, core-path, power and full-scale
-rows. Its drawing couples each slope input to the other slope control's bias and cascode
-lines, and it carries about 100 fF of wiring on each slope output and 136 fF on each slope
-input (notes on the bias-line coupling and on the slope output load). The same rows read
-0.14, 0.07 and 0.33 LSB, 1.52 mW and 4.55 ns on the schematic core with the first-cut tap
-path.
+Most of what is open comes from the drawn core and the tap path. The first drawing of the
+core coupled the two slope controls through its wiring and gave an interpolated DNL of 2.4
+to 2.8 LSB. The present drawing shields them from each other, and its fingers carry twice
+the current, which cut the DNL to 0.23 to 0.55 LSB (notes on the bias-line coupling and on
+the ramp speed). What is left of it is the step into each next interval, short at tt and
+ff_hot and long at ss_cold, of which the routes of the tap path carry a share. The same
+tap path sets the coarse-tap INL (note on the tap path offset). The faster fingers cost
+about 0.1 mW of the 2.10 mW.
 
 ## Getting started
 
@@ -136,7 +135,7 @@ The core (both slope controls, their mirror and the interpolator array, cell
 `signoff/sumskew_core.toml`: DRC in KLayout and Magic, LVS in netgen, a capacitance-only
 extraction, and the interpolated DNL of the extracted core at every corner
 (the `core_dnl` bench, which is the block bench `benches/blocks/core_interp.sp` with its stand-in chains). The macro's configuration simulates the
-core from the same extraction. The core measures 125.3 by 104.0 um (13,030 um2, the LVS
+core from the same extraction. The core measures 125.3 by 140.3 um (17,588 um2, the LVS
 figure). Build the GDS and its picture with:
 
     make layout layout-picture
@@ -145,9 +144,12 @@ figure). Build the GDS and its picture with:
 
 The fingers of the two slope controls are interleaved, a and b, in two rows with a dummy
 finger at each end, and the 32 interpolator cells alternate a and b in one row with a dummy
-cell at each end. The drawing is not yet fit for the macro's rows: it couples each slope
-input to the other control's bias lines, and its rows are long (notes on the bias-line
-coupling and on the slope output load).
+cell at each end. Every slope input, bias line and cascode line runs between vss shields,
+so that nothing of one slope control lies next to the other's, and the two slope outputs
+run on separate shielded tracks in the interpolator (`sa` on met2 over the pfets, `sb` on
+met3 over the nfets). The two sides couple by 14 fF in all, against 255 fF in the first
+drawing (note on the bias-line coupling). The rows are long, and each slope output carries
+about 104 fF of wiring (note on the slope output load).
 
 ## Layout of the repository
 
@@ -166,29 +168,26 @@ coupling and on the slope output load).
 
 Each run is one ngspice process on one core. `signoff run` holds as many runs as the
 machine has cores, and each code sweep runs its three parts side by side beside them, so
-the machine is oversubscribed while the sweeps run. The run named above took 121
-minutes for the whole `.ci/run` (108 minutes for the specification check of the macro,
-4.5 for its planted fault, then 7.5 for the core's configuration) and 668 minutes of CPU on
-8 cores, against the 45 minutes that CI
-should take. Two other jobs of up to five ngspice processes ran on the same machine during
-its first 70 minutes. The overrun stands on the pending list. Since that run, the history
-row takes every fourth code of its interval again (it took 15 to 17 minutes a corner with
-all 17 codes). The wall times below
-are from the same run.
+the machine is oversubscribed while the sweeps run. The run named above took 93 minutes
+for the whole `.ci/run` (74 minutes for the specification check of the macro, 3.5 for its
+planted fault, then 15 for the core's configuration) and 606 minutes of CPU on 8 cores,
+against the 45 minutes that CI should take. One block-bench run shared the machine at the
+lowest priority for most of that time. The overrun stands on the pending list. The wall
+times below are from the same run, taken from the times of each run's files.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
 |---|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | 29 to 30 | whole macro, decoder as transistors |
-| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 to 10 | whole macro, decoder as transistors |
-| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | not recorded | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | 39 | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | 17 to 22 | analog path, selects from sources |
-| `supply_step` | 3 corners | 10 | 11 to 14 | whole macro, decoder as transistors |
-| `power` | tt | 20 | 17 | whole macro, decoder as transistors |
+| `function` | 3 corners | 25, and 2 with no bias | 25 to 26 | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 | whole macro, decoder as transistors |
+| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 19 to 37 a part | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | 26 | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | 11 to 14 | analog path, selects from sources |
+| `supply_step` | 3 corners | 10 | 10 to 12 | whole macro, decoder as transistors |
+| `power` | tt | 20 | 16 | whole macro, decoder as transistors |
 | `core_path` | tt, and once for the planted fault | 21 | 5 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 72 (24 now) | 15 to 17 | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | 3 | decoder as transistors |
-| `core_dnl` | 3 corners | 22, twice | 7 | extracted core from stand-in chains |
+| `history` | 3 corners | 24 | 5 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | 2 to 3 | decoder as transistors |
+| `core_dnl` | 3 corners | 22, twice | about 15 | extracted core from stand-in chains |
 
 A period of the whole macro on the schematic core cost about 27 s of one core at tt with KLU, most of it in
 device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap

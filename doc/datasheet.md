@@ -52,7 +52,7 @@ asserted the decoder holds code 0 in the fine range.
 ## Characteristics
 
 Every figure is from transistor-level ngspice simulation in the sign-off run of 2026-12-21
-on a clean clone of commit b7c74b8 (`signoff run signoff/sumskew.toml`). The core (slope
+on a clean clone of commit fca4de1 (`signoff run signoff/sumskew.toml`). The core (slope
 controls, mirror and interpolator) is simulated from the capacitance-only extraction of
 its layout. The rest of the macro is the schematic, with junction areas and estimated wire
 loads. No figure is from the model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V,
@@ -61,19 +61,19 @@ and corner.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Coarse step, fine range (largest of 15) | code sweep | 46.2 | 64.1 | 37.5 | ps |
-| Fine LSB, fine range | span over 255 codes | 2.68 | 3.77 | 2.16 | ps |
-| Code 0 delay, fine / wide range | from `ref` to `out` | 1.81 / 2.01 | 2.56 / 2.83 | 1.46 / 1.65 | ns |
-| Code 255 delay, wide range | from `ref` to `out` | 3.39 | 4.77 | 2.76 | ns |
-| Span, codes 0 to 255, fine / wide | | 684 / 1376 | 962 / 1933 | 552 / 1109 | ps |
-| Wide span over fine span | | 2.012 | 2.010 | 2.011 | |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 2.77 | 2.43 | 2.82 | LSB |
-| Coarse-tap INL before trim | worst of 10 mismatch samples | 4.02 | | | LSB |
+| Coarse step, fine range (largest of 15) | code sweep | 46.3 | 65.2 | 37.0 | ps |
+| Fine LSB, fine range | span over 255 codes | 2.72 | 3.80 | 2.19 | ps |
+| Code 0 delay, fine / wide range | from `ref` to `out`, code sweeps | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | ns |
+| Code 255 delay, wide range | from `ref` to `out` | 3.21 | 4.56 | 2.59 | ns |
+| Span, codes 0 to 255, fine / wide | | 693 / 1389 | 970 / 1949 | 559 / 1124 | ps |
+| Wide span over fine span | | 2.005 | 2.008 | 2.012 | |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.23 | 0.40 | 0.55 | LSB |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 3.97 | | | LSB |
 | Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | |
-| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.61 | 3.57 | 1.09 | % |
-| Supply power | 100 MHz, 16 codes, decoder included | 1.93 | | | mW |
-| Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.76 | 1.16 | ns |
-| Core area | drawn core, LVS figure | 13,030 | | | um2 |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.82 | 3.88 | 1.20 | % |
+| Supply power | 100 MHz, 16 codes, decoder included | 2.10 | | | mW |
+| Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.75 | 1.22 | ns |
+| Core area | drawn core, LVS figure | 17,588 | | | um2 |
 
 The full-scale INL over 256 codes is to come from the model, which is not built yet.
 
@@ -99,15 +99,16 @@ sign-off run.
 
 ## Limitations
 
-- The drawn core couples each slope input to the other slope control's bias and cascode
-  lines through its wiring, so the late ramp starts early by a share of the coarse step
-  inside every interval. The interpolated DNL is 2.4 to 2.8 LSB on the extracted core,
-  against 0.07 to 0.33 LSB on the schematic, and the step into each next interval is
-  about four LSB long.
-- The extracted wiring of the core adds about 0.6 ns to every delay at ss_cold and takes
-  the supply power to 1.93 mW, over the 1.8 mW that the specification allows.
-- Code 255 in the wide range lands 4.77 ns after `ref` at ss_cold, after the high phase of
-  a 45 % duty reference, so those edges are lost at 45 % duty and ss_cold.
-- The coarse-tap INL before trim is 2.4 to 4.0 LSB over ten mismatch samples, over the
+- The step from code 15 into the next interval is 0.9 to 1.1 ps short at ff_hot against
+  about 2.3 ps inside the interval, so the interpolated DNL there is 0.55 LSB, over the
+  0.5 LSB limit. At tt the same step is 0.6 ps short and at ss_cold 1.6 ps long.
+- The supply power is 2.10 mW at tt, over the 1.8 mW that the specification allows.
+- Code 255 in the wide range lands 4.56 ns after `ref` at ss_cold, over the project's own
+  limit of 4.0 ns. No edge was lost at 45 % duty in the `duty` run at ss_cold (the blanking
+  gate sees `ref` through the reference buffers), but the margin left there was not
+  measured.
+- The coarse-tap INL before trim is 1.3 to 4.0 LSB over ten mismatch samples, over the
   2.5 LSB that the specification allows. The restoring stage of each route sets most of the
   offset between even and odd taps, and the pass gates most of the scatter between taps.
+- An edge right after code 255 in the wide range can move by up to 0.37 LSB from its
+  settled place (ff_hot, 0.33 LSB at tt), over the project's 0.25 LSB.

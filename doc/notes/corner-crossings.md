@@ -256,14 +256,16 @@ into the next interval.
 The cascode diodes of `mirror` are now 0.42/8 um. `slope_headroom` on the tree with that
 mirror and the original fingers read a cascode margin of 45.8 mV (69.6 mV with the
 shifted draw) at ff_hot with 1.2 times the bias, and a source margin of 99.5 mV (55.8 mV)
-at ss_cold, as in the diode table. With the fingers of twice the width that followed
-(note on the ramp speed) the same cases read 56.1 mV (79.9 mV) and 105.1 mV (61.6 mV).
+at ss_cold, as in the diode table. With the fingers of twice the current that followed
+(10.4/0.7 um sources, note on the ramp speed) they read 57.6 mV (81.3 mV) and 96.9 mV
+(54.8 mV).
 
 A shared reference capacitor of twice the area (`XCiref` at 20/20 um) was tried against
 the late shift at ff_hot with 0.8 times the bias. `slope_kick` at a 2.5 ps step read a
 late shift of 0.227 ps, against 0.225 ps with the present capacitor, so the shift does not
 come through the shared node and the change was not taken. With the fingers of twice the
-width the same case reads 0.039 ps, well within the 0.21 ps allowance.
+current the same case reads 0.035 ps, well within the 0.21 ps allowance, and the early
+shift -0.012 ps.
 
 The crossings were not run again on the redesigned tap path or on the extracted core.
 
@@ -281,6 +283,8 @@ The crossings were not run again on the redesigned tap path or on the extracted 
 | `slope_headroom` with the cascode diodes at l=8 and at l=9 | see the diode table | a copy of `circuit/mirror.spice` |
 | copies of `slope_kick` with a maximum step of 2.5 ps (16 and 20 uA) and 1.25 ps (16 uA) | ff_hot | |
 | `decoder` by `signoff sim ... --corner ss_cold -j 1` | ss_cold (passives high) | to read the header; it settled in 2.760 ns with no error |
+| `slope_headroom` with 24 uA, and as written | ff_hot, and ss_cold | on the trees with l=8 diodes, with the original fingers and with each redesign of the fingers |
+| copies of `slope_kick` with 16 uA and a 2.5 ps maximum step | ff_hot | with `XCiref` at 20/20 um, and with each redesign of the fingers |
 
 ## Runs not made
 
@@ -295,4 +299,5 @@ The crossings were not run again on the redesigned tap path or on the extracted 
   passive corners, because the swap changes no model.
 - The project's own benches (`history`, `interp`, `function`) were not run at any
   crossing.
-- Neither fix was tried beyond the `slope_headroom` runs with shorter cascode diodes.
+- The benches other than `slope_headroom` and `slope_kick` were not run again on the
+  changed mirror and fingers at any crossing.

@@ -59,24 +59,29 @@ The channels and the side columns were reordered in `layout/core.py`.
   other control. The shared mirror nets (`iref`, `icas`, `pg`) sit behind a vss column on
   the left, away from both inputs.
 - Only the slope inputs and outputs extend their stubs for equal length, and then only to
-  the shield below the twin's track, so no stub ends under the other control's track. The
-  interpolator's a risers end under the shield between the two tracks.
-- The finger rows hold `sb` below `sa`, so the longer sa stubs there balance the longer b
-  risers of the interpolator. The two outputs carry 101.2 and 100.7 fF of wiring.
+  the shield below the twin's track, so no stub ends under the other control's track.
+- In the interpolator `sb` leaves the pfets to `sa` and runs on met3 over the nfets,
+  between two met3 vss shields, and the b risers go down to it. The two outputs then meet
+  only where the sa stubs of the finger rows cross the sb track. They carry 104.1 and
+  104.5 fF of wiring, and 0.76 fF between them.
 
-Cross-coupling between the controls fell from 140 fF to 20 fF. The largest terms left are
-`sa` to `sb` (2.2 fF) and the two bias lines (1.7 fF). `interp` at tt (codes 13 to 18, as
-above) then read these steps:
+The coupling between the two sides (every net of one control and its interpolator cells
+to every net of the other) fell from 255 fF to 14 fF, of which the largest
+terms are the two bias lines (1.7 fF) and each output to the other control's bias line
+(1.2 fF). `interp` (codes 13 to 18, as above) then read these steps:
 
-| Change | Steps 13-14, 14-15, 15-16, 16-17, 17-18 (ps) |
-|---|---|
-| shielded channels | 2.49, 2.45, 5.32, 2.39, 2.42 |
-| and the side columns | 2.49, 2.44, 5.25, 2.48, 2.46 |
-| and the slope outputs' stubs and risers, with the cascode diodes at l=8 | 2.77, 2.75, 5.13, 2.23, 2.23 |
-| and fingers of twice the width (note on the ramp speed) | 2.81, 2.79, 3.72, 2.38, 2.39 |
+| Change | Corner | Steps 13-14, 14-15, 15-16, 16-17, 17-18 (ps) |
+|---|---|---|
+| shielded channels | tt | 2.49, 2.45, 5.32, 2.39, 2.42 |
+| and the side columns | tt | 2.49, 2.44, 5.25, 2.48, 2.46 |
+| and the slope outputs' stubs and risers, with the cascode diodes at l=8 | tt | 2.77, 2.75, 5.13, 2.23, 2.23 |
+| and fingers of twice the width at l=1 (note on the ramp speed) | tt | 2.81, 2.79, 3.72, 2.38, 2.39 |
+| same, from the run of all codes | ss_cold | 4.00, 3.92, 6.77, 3.36, 3.44 |
+| fingers of twice the current at 10.4/0.7 um, and `sb` on its own met3 track | tt | 2.90, 2.94, 2.19, 2.49, 2.49 |
+| same | ss_cold | 4.07, 4.14, 5.74, 3.46, 3.44 |
 
-The last row leaves the boundary step 0.9 ps long against its interval, about 0.3 LSB.
-The slope outputs still cross each other's tracks at each b riser of the interpolator and
-each sa stub of the finger rows. Taking `sb` to a track of its own below the interpolator
-cells would remove the crossings in the interpolator, and is the next step if the row
-needs it.
+In the last two rows the step into the next interval is 0.7 ps short at tt and 1.6 ps
+long at ss_cold, against 0.9 and 2.9 ps long before `sb` was moved. The run of the
+redesigned tap path on the schematic core (first table) was also 1.4 ps short at tt, so
+part of what is left belongs to the routes rather than the drawing. The figures of the
+final tree at every corner are those of the CI run in the README.

@@ -23,7 +23,8 @@ two outputs couple to each other by 3.1 fF.
 
 ## Fix
 
-None needed for the DNL row. The longer ramps add to every delay of the whole circuit
-once the core is simulated from its extraction, which bears on the full-scale delay of the
-wide range. Shorter finger rows, or unshielded tracks with more space between them, would
-cut the load if that delay needs it.
+None needed for the DNL row. The fingers now carry twice the current (note on the ramp
+speed), which takes back most of the slowing. The present drawing puts 104.1 fF of wiring
+on `sa` and 104.5 fF on `sb`, with `sb` on a met3 track of its own under the interpolator
+(note on the bias-line coupling). Shorter finger rows, or unshielded tracks with more space
+between them, would cut the load further.
