@@ -11,7 +11,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(out)
-tran 20p 244n
+tran 10p 244n
 wrdata history.txt v(ref) v(out)
 .endc
 

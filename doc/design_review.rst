@@ -107,7 +107,7 @@ and pending findings stand on the pending list.
      - misplaced edge, DNL
      - A range-change check against a settled edge, a warm-up as long as the line
        recovery, and a history row.
-     - ``function`` in CI, which compares the first edge after each range change with the edge two periods later (no error at any corner), three warm-up periods in every bench, and the ``history`` row in CI, met at 0.06, 0.21 and 0.20 LSB after the decoupling was damped (note on the supply ringing), and open at 0.33, 0.03 and 0.37 LSB since the present fingers and drawing, on the pending list
+     - ``function`` in CI, which compares the first edge after each range change with the edge two periods later (no error at any corner), three warm-up periods in every bench, and the ``history`` row in CI, met at 0.06, 0.21 and 0.20 LSB after the decoupling was damped (note on the supply ringing), and 0.09, 0.04 and 0.04 LSB on the present fingers and drawing at a 10 ps step (``signoff sim``; the 20 ps step of the CI run did not resolve it, note on the history row after the finger redesign); covered
    * - F4
      - The mux path takes about 250 ps with small devices, and one sample spreads its taps
        from 244 to 265 ps.

@@ -29,8 +29,10 @@ clean clone of this project (2026-12-21, commit fca4de1), which ran `signoff run
 configurations. The core (slope controls, mirror and interpolator) is simulated from the
 capacitance-only extraction of its drawing. The rest of the macro is the schematic with
 junction areas and estimated wire loads. The model does not exist yet. Rows marked open
-stand on the pending list, `signoff/pending`. The commits after that run change no circuit
-or bench. They bring the pending list and the documents to that run's figures.
+stand on the pending list, `signoff/pending`. The commits after that run change no
+circuit. They bring the pending list and the documents to that run's figures, and halve the
+time step of the `history` bench, whose row is then given from `signoff sim` of that bench
+alone at every corner on the final revision (core extracted, as in CI).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +54,7 @@ or bench. They bring the pending list and the documents to that run's figures.
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | `core_path` | met |
 | Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.31 | | | `core_path` | met |
-| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.33 | 0.03 | 0.37 | `history` | open |
+| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.09 | 0.04 | 0.04 | `history`, by `signoff sim` | met |
 | Code 0 delay, fine / wide range (ns) | | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | `codes_fine`, `codes_wide` | measured |
 | Drawn core alone, interpolated \|DNL\| (LSB, extracted) | at most 0.5 | 0.07 | 0.05 | 0.10 | `core_dnl` | met |
 
@@ -60,8 +62,9 @@ The limits from the duty row down to the history row, and the drawn core's row, 
 project's own. The duty range, full-scale delay and decoder settling follow the case of the
 reference duty in the design review. The core-path rows run at tt only and carry the
 planted mux fault. The history row holds each edge after an unlike code to its settled
-repeat. Its settled repeats differed by up to 0.26 ps at ff_hot (0.05 ps at tt), and its
-shift changes sign from code to code, so its cause is still open. The logic bench, the
+repeat. At the CI run's 20 ps step its settled repeats differed by up to 0.26 ps and it
+read 0.33, 0.03 and 0.37 LSB. At 10 ps the repeats agree within 0.05 ps and the figure is
+the one above (note on the history row after the finger redesign). The logic bench, the
 reset test and the decoder's stock-flow rows are not built yet.
 
 Most of what is open comes from the drawn core and the tap path. The first drawing of the
@@ -69,8 +72,9 @@ core coupled the two slope controls through its wiring and gave an interpolated 
 to 2.8 LSB. The present drawing shields them from each other, and its fingers carry twice
 the current, which cut the DNL to 0.23 to 0.55 LSB (notes on the bias-line coupling and on
 the ramp speed). What is left of it is the step into each next interval, short at tt and
-ff_hot and long at ss_cold, of which the routes of the tap path carry a share. The same
-tap path sets the coarse-tap INL (note on the tap path offset). The faster fingers cost
+ff_hot and long at ss_cold. A run on the schematic core was already short at tt, so the
+routes of the tap path probably carry a share of it. The same tap path sets the
+coarse-tap INL (note on the tap path offset). The faster fingers cost
 about 0.1 mW of the 2.10 mW.
 
 ## Getting started
@@ -185,7 +189,7 @@ times below are from the same run, taken from the times of each run's files.
 | `supply_step` | 3 corners | 10 | 10 to 12 | whole macro, decoder as transistors |
 | `power` | tt | 20 | 16 | whole macro, decoder as transistors |
 | `core_path` | tt, and once for the planted fault | 21 | 5 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 | 5 | tap path and core from kit-buffered edges |
+| `history` | 3 corners | 24 at a 10 ps step | 5 at 20 ps, 8 to 10 at 10 ps (`signoff sim`) | tap path and core from kit-buffered edges |
 | `decoder` | 3 corners | 19 | 2 to 3 | decoder as transistors |
 | `core_dnl` | 3 corners | 22, twice | about 15 | extracted core from stand-in chains |
 

@@ -110,5 +110,3 @@ sign-off run.
 - The coarse-tap INL before trim is 1.3 to 4.0 LSB over ten mismatch samples, over the
   2.5 LSB that the specification allows. The restoring stage of each route sets most of the
   offset between even and odd taps, and the pass gates most of the scatter between taps.
-- An edge right after code 255 in the wide range can move by up to 0.37 LSB from its
-  settled place (ff_hot, 0.33 LSB at tt), over the project's 0.25 LSB.

@@ -20,15 +20,23 @@ ff_hot (0.11 LSB there).
 
 ## Cause
 
-Not found yet. The shift changes sign from code to code of one interval, which a slow
-recovery of a bias line or of the finger nodes after the long wide ramp would not do, and
-ss_cold, where the ramps are slowest, is clean. The same revision changed the fingers
-(twice the current, 10.4/0.7 um sources with the keeper unchanged), the mirror's cascode
-diodes and reference units, and the drawing of the core, and none of them was tried alone
-on this row.
+The bench's time step. Two copies of the tree were run with `signoff sim ... history`
+after the CI run, with the core extracted as in CI, and then the tree itself at half the
+step:
 
-## Next
+| Tree | Step | tt (LSB) | ss_cold (LSB) | ff_hot (LSB) | Repeat spread, tt / ff_hot (ps) |
+|---|---|---|---|---|---|
+| fca4de1 (CI run) | 20 ps | 0.33 | 0.03 | 0.37 | 0.05 / 0.26 |
+| fca4de1 with keepers of twice the width (0.84/2 um) | 20 ps | 0.28 | | 0.22 | 0.10 / 0.23 |
+| 81b550e (shielded drawing, first fingers, l=8 diodes) | 20 ps | 0.17 | | 0.16 | 0.09 / 0.48 |
+| fca4de1 | 10 ps | 0.088 | 0.040 | 0.037 | 0.02 / 0.01 |
 
-Run `history` at tt with each change of that revision backed out in turn, and save the
-finger nodes x and y and both lines, to see which node still moves when the first edge
-after code 255 arrives.
+At 20 ps every tree changed sign from code to code, and its settled repeats spread by more
+than the 0.1 ps that the row needs. At 10 ps the repeats agree within 0.05 ps at every
+corner (0.053 ps at ss_cold), and the shifts at tt run smoothly from -0.088 LSB at code 0
+to -0.055 LSB at code 16, a small recovery of one sign.
+
+## Fix
+
+`benches/history.sp` now runs at a 10 ps step. Each run takes 8 to 10 minutes against 5.
+The wider keeper is not taken.
