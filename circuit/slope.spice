@@ -2,7 +2,7 @@
 
 .subckt slope_finger out cascode line in enable vdd vss
 XMc out cascode x vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ short cascode, little channel charge on its line
-XMb x line y vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.7 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ long source, area from the kit's mismatch expressions for the a-to-b offset, no longer, as its channel charge is cycled every period
+XMb x line y vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.7 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ long source, area from the kit's mismatch expressions for the a-to-b offset and no more, as its channel charge is cycled every period
 XMs y in z vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ input switch at the rail side, so no inner node faces out
 XMu y in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the source node at vdd between ramps
 XMk x line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds x at one level between ramps
