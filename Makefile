@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup logic benches layout layout-picture test run plots clean
+.PHONY: all setup logic model benches layout layout-picture test run plots clean
 
 all: logic
 
@@ -24,6 +24,14 @@ build/logic/decoder_cosim.vvp: logic/decoder.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ logic/decoder.sv
 
+# Timed model
+model: build/model/sweep.vvp
+all: model
+
+build/model/sweep.vvp: model/sumskew.sv model/sweep_tb.sv logic/decoder.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
 # Run the transistor-level decoder checks
 .PHONY: decoder-check
 decoder-check: build/logic/decoder.spice build/logic/decoder_cosim.vvp
@@ -35,9 +43,8 @@ setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 
 # Whole circuit at the typical corner
-run: setup all
-	signoff sim signoff/sumskew.toml function --corner tt
-	grep -h "^period" build/signoff/sumskew.sim.function/spec/function/tt/post.log
+run: all
+	tools/run_function
 
 # Datasheet curves from the last sign-off run
 plots:

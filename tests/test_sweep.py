@@ -18,11 +18,13 @@ def test_levels_leave_out_the_cells_that_the_netlist_holds():
 
 
 def test_every_part_deck_names_its_header_netlist_and_inputs(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt chain in out vdd vss\n.ends chain\n")
     sweep.write_part(tmp_path / "part2", "codes_wide", 2, tmp_path / "header.spice", tmp_path / "cells.spice")
     deck = (tmp_path / "part2" / "run.sp").read_text()
     assert deck.startswith("* codes_wide part 2\n")
     assert f".include {tmp_path / 'header.spice'}" in deck and f".include {tmp_path / 'cells.spice'}" in deck
     assert "$ROOT" not in deck
+    assert "sumskew_analog" in sweep.defined((tmp_path / "part2" / "levels.spice").read_text())
     inputs = (tmp_path / "part2" / "stimulus.spice").read_text()
     assert "Vrange range_source 0 pwl(0.0000n {0*vdd}" in inputs and "{1*vdd}" in inputs.split("Vrange", 1)[1].splitlines()[0]
 

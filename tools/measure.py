@@ -161,6 +161,7 @@ def sweep(folder, vdd, name):
     say("step_max_ps", max(steps_found) * 1e12)
     say("step_min_ps", min(steps_found) * 1e12)
     say("span_0_to_240_ps", sum(steps_found) * 1e12)
+    return delay_of_code
 
 
 # Supply step

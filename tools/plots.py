@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import dtc  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 from sequences import FINE, INTERP_CODES  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
@@ -67,6 +68,27 @@ def dnl_curve(runs, out):
     print(f"plots: wrote {out}")
 
 
+def inl_curve(runs, out):
+    """Model INL over the 256 codes of the fine range, every mismatch sample at every corner."""
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for color, corner in zip(("C0", "C1", "C2"), CORNERS):
+        paths = sorted((runs / "model").glob(f"{corner}_sample_*/model_delays.txt"))
+        if not paths:
+            print(f"plots: no model run at {corner}, left out")
+        for number, path in enumerate(paths):
+            inl = model.inl_lsb(model.read_delays(path), FINE)
+            axes.plot(range(256), inl, color=color, linewidth=0.8, label=corner if number == 0 else None)
+    axes.axhline(3, color="grey", linewidth=0.8)
+    axes.axhline(-3, color="grey", linewidth=0.8)
+    axes.set_xlabel("code, fine range")
+    axes.set_ylabel("endpoint INL (LSB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
 def main(arguments):
     if len(arguments) != 2:
         sys.exit("usage: plots.py SPEC_RUN_FOLDER OUTPUT_FOLDER")
@@ -74,6 +96,7 @@ def main(arguments):
     out.mkdir(parents=True, exist_ok=True)
     delay_curve(runs, out / "delay_vs_code.png")
     dnl_curve(runs, out / "interp_dnl.png")
+    inl_curve(runs, out / "model_inl.png")
 
 
 if __name__ == "__main__":

@@ -3,58 +3,30 @@
 
 import fcntl
 import os
-import re
-import subprocess
 import sys
 import threading
 import time
 from pathlib import Path
 
+import decks
 import dtc
 import measure
+import model
 import stimulus
-from sequences import SWEEP_PARTS
+from decks import defined, levels  # noqa: F401
+from sequences import FINE, SWEEP_CODES, SWEEP_PARTS
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sweep.sp"
-LEVELS = ROOT / "benches" / "macro.spice"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
 
 
 def log(text):
     print(f"sweep: {text}", file=sys.stderr, flush=True)
 
 
-def defined(text):
-    """Names of the subcircuits that a netlist defines."""
-    return {match.group(1).lower() for match in SUBCKT.finditer(text)}
-
-
-def levels(netlist):
-    """The subcircuits of the bench netlist that the cell netlist does not already hold."""
-    have = defined(netlist)
-    kept = []
-    for line in LEVELS.read_text().splitlines():
-        if not line.lower().startswith(".include"):
-            continue
-        path = Path(line.split(None, 1)[1].replace("$ROOT", str(ROOT)))
-        for match in SUBCKT.finditer(path.read_text()):
-            if match.group(1).lower() not in have:
-                kept.append(match.group(0))
-    return "".join(kept)
-
-
 def write_part(folder, name, part, header, netlist):
     """Write the deck, inputs and ngspice settings of one part."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "stimulus.spice").write_text(stimulus.sources(name, part))
-    body = DECK.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / "run.sp").write_text(f"* {name} part {part}\n.include {header}\n.include {netlist}\n"
-                                   f".include levels.spice\n.include {pdk}/{KIT_CELLS}\n{body}")
+    decks.write(folder, f"{name} part {part}", header, netlist, DECK, stimulus.sources(name, part))
 
 
 def take_slot(cores):
@@ -76,12 +48,33 @@ def run_part(folder, cores, failures):
     """Run one part in a free slot, and record a failure."""
     with take_slot(cores):
         log(f"{folder.name} started")
-        with open(folder / "run.log", "w") as output:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
-    errors = [line for line in (folder / "run.log").read_text().splitlines() if line.lower().startswith("error")]
-    if code or errors or not (folder / "sweep.txt").exists():
-        failures.append(f"{folder.name}: ngspice exit {code}, {errors[0] if errors else 'no sweep.txt'}")
+        failure = decks.run(folder, "sweep.txt")
+    if failure:
+        failures.append(failure)
     log(f"{folder.name} done")
+
+
+def characterise(folder, header, netlist, vdd, cores, failures, found):
+    """Run the model's block runs of the fine range in a free slot."""
+    with take_slot(cores):
+        try:
+            found.append(model.characterise(folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "this corner"), [FINE]))
+        except dtc.MeasureError as error:
+            failures.append(f"model: {error}")
+
+
+def compare_model(folder, parameters, vdd, delay_of_code):
+    """Print the model's error against the transistors over the sampled codes, referred to code 0."""
+    delays = model.run_model(folder, parameters, vdd)
+    fine = {code: delays[(FINE, code)] for code in range(256)}
+    sampled = [code for code in SWEEP_CODES if code % 4 == 0]
+    errors = model.model_error_lsb(fine, delay_of_code, sampled)
+    for code, error in zip(sampled, errors):
+        print(f"code {code:3d} model {fine[code] * 1e12:9.2f} ps, error {error:+6.3f} LSB")
+    interval = model.model_error_lsb(fine, delay_of_code, [0] + [code for code in SWEEP_CODES if code % 4])
+    print(f"model_error_signed_lsb = {dtc.worst(errors):.6g}")
+    print(f"model_error_interval_lsb = {abs(dtc.worst(interval[1:])):.6g}")
+    print(f"model_error_lsb = {abs(dtc.worst(errors)):.6g}")
 
 
 def main(arguments):
@@ -96,7 +89,6 @@ def main(arguments):
         sys.exit(f"sweep: run under signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})")
 
     # Write every part
-    (folder / "levels.spice").write_text(levels(netlist.read_text()))
     for part in range(len(SWEEP_PARTS)):
         write_part(folder / f"part{part}", name, part, header, netlist)
 
@@ -107,6 +99,9 @@ def main(arguments):
     cores = len(os.sched_getaffinity(0))
     threads = [threading.Thread(target=run_part, args=(folder / f"part{part}", cores, failures))
                for part in range(len(SWEEP_PARTS))]
+    parameters = []
+    if name == "codes_fine":
+        threads.append(threading.Thread(target=characterise, args=(folder / "model", header, netlist, vdd, cores, failures, parameters)))
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -116,7 +111,9 @@ def main(arguments):
 
     # Measure
     try:
-        measure.sweep(folder, vdd, name)
+        delay_of_code = measure.sweep(folder, vdd, name)
+        if name == "codes_fine":
+            compare_model(folder / "model", parameters[0], vdd, delay_of_code)
     except dtc.MeasureError as error:
         sys.exit(f"measure: {error}")
 
