@@ -32,6 +32,11 @@ build/model/sweep.vvp: model/sumskew.sv model/sweep_tb.sv logic/decoder.sv
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
+# Decoder through the stock flow
+.PHONY: flow
+flow:
+	bash logic/flow.sh
+
 # Run the transistor-level decoder checks
 .PHONY: decoder-check
 decoder-check: build/logic/decoder.spice build/logic/decoder_cosim.vvp
