@@ -2,8 +2,9 @@ Sumskew design review
 =====================
 
 The Sumskew architecture was reviewed before design work by readers who had no part in
-it, working concrete cases by hand. A second reading added cases D1 and D2, and a review of
-the first cut, with its benches re-run, added F1 to F8. Each finding below
+it, working concrete cases by hand. A second reading added cases D1 and D2, a review of
+the first cut, with its benches re-run, added F1 to F8, and a review after the core was drawn
+and extracted added F9 to F14. Each finding below
 names its failing case, its severity, the fix that went into the architecture or the circuit,
 and the test or run that covers it now. "Covered" means that the named test runs in CI
 or that the named run was made and is recorded, "open" means that the test runs but its
@@ -24,7 +25,7 @@ and pending findings stand on the pending list.
        boundary, so the boundary step reverses at tt for an offset over 2.5 ps.
      - monotonicity, DNL
      - Even taps on a, odd taps on b; pair j takes the late route when j < f.
-     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI; ``interp_dnl`` is open on the extracted core (0.23 to 0.55 LSB, note on the bias-line coupling) and ``tap_inl`` is open at 3.97 LSB, so the model's per-tap errors are pending
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI, and the ``model`` bench, whose tap errors are each tap's own route; ``interp_dnl`` is open on the extracted core (0.23 to 0.55 LSB, note on the bias-line coupling) and ``tap_inl`` is open at 3.97 LSB
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
@@ -48,7 +49,7 @@ and pending findings stand on the pending list.
      - tap INL, model INL
      - Ten lead-in elements or more, checked against the mean step at ss_cold (eleven
        were needed).
-     - the line block run recorded in the note on the lead-in (11 elements, e1 - e0 within 0.03 LSB at ss_cold) and ``tap_inl``; the line run inside the ``model`` bench is pending
+     - the line block run recorded in the note on the lead-in (11 elements, e1 - e0 within 0.03 LSB at ss_cold), ``tap_inl``, and the line run inside the ``model`` bench, whose element delays feed ``model_inl`` at every corner in CI; covered
    * - R6
      - With no bias current the slope outputs float and ``out`` can pulse.
      - unsafe output
@@ -63,7 +64,7 @@ and pending findings stand on the pending list.
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - ``tap_inl`` in CI, unmet at 3.97 LSB on the redesigned tap path and on the pending list (F4); ``model_match`` is pending
+     - ``tap_inl`` in CI, unmet at 3.97 LSB on the redesigned tap path and on the pending list (F4), and ``model_match`` in CI, where the model takes each tap's arrival and mux path from its own block runs
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
@@ -74,7 +75,7 @@ and pending findings stand on the pending list.
      - The mismatch budget ignored the kit's small-device penalty.
      - tap INL, model INL
      - Line and tap-path nfets of at least 0.84 um, budgets from the kit's expressions.
-     - ``tap_inl`` with 10 samples in CI, open at 3.97 LSB (F4); ``model_inl`` with 3 samples is pending
+     - ``tap_inl`` with 10 samples in CI, open at 3.97 LSB (F4), and ``model_inl`` with 3 samples at every corner in CI
    * - D1
      - With 35 % reference duty, code 255 in the wide range at ss_cold rises after
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
@@ -138,3 +139,41 @@ and pending findings stand on the pending list.
      - readability
      - Hand-written hierarchical cells, and no generator.
      - the circuit files themselves (hand-written cells, no generator); covered
+   * - F9
+     - The drawn core slows the ramps and parts the routes: at ff_hot the extracted core
+       reads 0.55 LSB of DNL against 0.18 on the schematic core, and about 1.4 ps lies
+       between the routes from the slope outputs' different layers and neighbours.
+     - DNL, tap INL
+     - Slope outputs drawn as mirror images and as short as the matching allows.
+     - pending; ``interp`` at every corner in CI shows the DNL (open), and the route-offset note is not written yet
+   * - F10
+     - The core row keeps the other input early at code 16, where the macro moves it two
+       steps later, so it never meets the interval boundary as the macro does.
+     - DNL
+     - The core bench's code-16 period as in the macro, and the idle route's effect found
+       at its cause.
+     - pending; ``core_dnl`` still keeps the other input early, and ``interp_dnl`` is open
+   * - F11
+     - Code 255 wide rises 3 ps before the reference falls at ss_cold and 45 % duty, and the
+       lead-in is longer than any row needs.
+     - lost output edge
+     - The fewest lead-in elements that hold e1 - e0 within 0.25 LSB, a faster path from
+       the chain to ``out``.
+     - pending; ``wide_full_scale`` (4.56 ns at ss_cold, open) and ``function_duty`` in CI
+   * - F12
+     - Power reads 2.10 mW against 1.8 in the fine range, with no measured budget, and a
+       wide-range copy read 2.11 mW.
+     - power
+     - A block-by-block power run in both ranges, and cuts where no edge is timed.
+     - pending; ``power`` runs the fine range only in CI and is open
+   * - F13
+     - The tap INL misses at 3.97 LSB, mostly through the offset between the routes
+       (+2.84 ps on average on the extraction).
+     - tap INL
+     - The drawing's offset removed (F9), and area where the splits by stage show it pays.
+     - pending; ``tap_inl`` in CI is open, and the splits by stage are not run yet
+   * - F14
+     - CI takes 88 to 94 minutes before the model and the flow are added.
+     - CI time
+     - A CPU budget per bench, the shorter line (F11), no warm-up longer than needed.
+     - open; the CI run's own time in the README, and ``ci_time`` on the pending list
