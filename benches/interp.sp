@@ -12,7 +12,7 @@
 Vsupply supply 0 {vdd}
 Xdecap vdd 0 decap
 Xrefbuf ref line_in clock ref_blank vdd 0 refbuf
-Cclock_load clock 0 61f $ the decoder registers' clock pins
+Cclock_load clock 0 16f
 Xline line_in e0 e1 e2 e3 e4 vdd 0 line_piece
 Xtapsel
 + e0 e1 e2 e3 e4

@@ -20,7 +20,7 @@ Xedge32 edge32 0 0 vdrv vdrv e32 sky130_fd_sc_hd__buf_2
 Vsupply supply 0 {vdd}
 Xdecap vdd 0 decap
 Xrefbuf ref line_in clock ref_blank vdd 0 refbuf
-Cclock_load clock 0 61f $ the decoder registers' clock pins
+Cclock_load clock 0 16f
 Xtapsel e0 e1 e2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 e30 0 e32
 + wide wide_n
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16

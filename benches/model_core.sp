@@ -12,7 +12,7 @@ Vref ref_source 0 pulse(0 {vdd} {ref_start} 100p 100p {period/2-100p} {period})
 Xref_driver ref_source 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 Xrefbuf ref line_in clock ref_blank vdd 0 refbuf
 Cline_load line_in 0 10f
-Cclock_load clock 0 61f $ the decoder registers' clock pins
+Cclock_load clock 0 16f
 
 * Bias current with its source impedance
 Ibias 0 ibias 20u

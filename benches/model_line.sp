@@ -11,7 +11,7 @@ Vdriver vdrv supply 0
 Vref ref_source 0 pulse(0 {vdd} {ref_start} 100p 100p {period/2-100p} {period})
 Xref_driver ref_source 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 Xrefbuf ref line_in clock ref_blank vdd 0 refbuf
-Cclock_load clock 0 61f $ the decoder registers' clock pins
+Cclock_load clock 0 16f
 Cblank_load ref_blank 0 10f
 Croute_a a 0 10f $ first chain stage
 Croute_b b 0 10f $ as route a

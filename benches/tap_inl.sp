@@ -6,7 +6,7 @@
 
 * Analog path with its selects driven from sources
 Vsupply supply 0 {vdd}
-Cclock_load clock 0 61f $ the decoder registers' clock pins
+Cclock_load clock 0 16f
 Xdut
 + ref clock
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8

@@ -7,8 +7,8 @@ XMref_in_n ref_n ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 XMref_in_p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for equal edges
 XMref_line_n line_in ref_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the first element and its pre-skew pairs
 XMref_line_p line_in ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ twice the nfet for equal edges
-XMref_clock_n clock ref_n vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 34 register clock pins, about 61 fF
-XMref_clock_p clock ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ twice the nfet for equal edges
+XMref_clock_n clock ref_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nine register clock pins
+XMref_clock_p clock ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nfet for equal edges
 
 * Release the output blanking late
 * The blanking input falls with ref but rises about 0.7 to 1.3 ns after it, well before
@@ -30,7 +30,7 @@ XMblank_n2 ref_blank ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 XMblank_p1 blank_p ref_n_late vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the inverter pull-up, as two pfets sit in series
 XMblank_p2 ref_blank ref_n blank_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the inverter pull-up, as two pfets sit in series
 Cwire_ref_n ref_n vss 3f $ 30 um of met1 to three drivers at 0.1 fF/um
-Cwire_clock clock vss 10f $ 100 um of met2 to the decoder registers at 0.1 fF/um
+Cwire_clock clock vss 6f $ 60 um of met2 across the decoder at 0.1 fF/um
 Cwire_ref_blank ref_blank vss 8f $ 80 um of met2 to the output stage at 0.1 fF/um
 
 .ends refbuf
