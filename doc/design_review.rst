@@ -64,7 +64,7 @@ and pending findings stand on the pending list.
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - ``tap_inl`` in CI, unmet at 3.97 LSB on the redesigned tap path and on the pending list (F4), and ``model_match`` in CI, where the model takes each tap's arrival and mux path from its own block runs
+     - ``tap_inl`` in CI, unmet at 3.97 LSB on the redesigned tap path and on the pending list (F4), and ``model_match`` in CI, where the model takes each tap's arrival and mux path from its own block runs; ``model_match`` is open at 1.43 LSB at ff_hot (note on the model match at ff_hot)
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
@@ -81,7 +81,7 @@ and pending findings stand on the pending list.
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
      - lost output edge
      - The reference duty is stated as 45 to 55 %. The project holds code 255 in the wide range under 4.0 ns and the decoder's outputs within 3.0 ns of the falling reference edge.
-     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.75 ns at ss_cold) and ``wide_full_scale`` in CI; ``function_duty`` is met (no error at 45 or 55 %), and ``wide_full_scale`` is open, as code 255 wide takes 4.56 ns at ss_cold on the extracted core
+     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.75 ns at ss_cold), ``slack_setup`` (the routed decoder from the stock flow) and ``wide_full_scale`` in CI; ``slack_setup`` is open at -0.19 ns at the slow corner (note on the decoder setup slack); ``function_duty`` is met (no error at 45 or 55 %), and ``wide_full_scale`` is open, as code 255 wide takes 4.56 ns at ss_cold on the extracted core
    * - D2
      - The first edge after a wide-to-fine change lands late while the bias line
        recovers from the fingers' gates being switched.

@@ -22,9 +22,8 @@ the later tap when `j < f` and the earlier one otherwise, so the summed edge lan
 sixteenths of a coarse step after tap `t(i)`. A gate with `ref` blanks the output while
 the reference is low.
 
-The decoder samples `code` and `range` on the falling `ref` edge. It decodes them ahead
-of its registers, so every select and pair enable comes straight from a register, settles
-while `ref` is low and does not glitch. The new code applies to the next rising edge.
+The decoder samples `code` and `range` on the falling `ref` edge. Its outputs settle
+while `ref` is low, and the new code applies to the next rising edge.
 After `rst_n` is asserted the decoder holds code 0 in the fine range. `code` and `range`
 may change from 0.3 to 2.5 ns after the rising `ref` edge, the window that the stock-flow
 run times at the slow and fast corners.
