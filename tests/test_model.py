@@ -203,3 +203,12 @@ def test_mux_run_times_each_tap_to_its_own_route(tmp_path):
     delays = model.mux_measure(tmp_path / "mux.txt", waves.VDD, steps)
     assert sorted(delays) == list(range(17))
     assert delays[16] == pytest.approx(166e-12, abs=0.05e-12) and delays[5] == pytest.approx(155e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98)])
+def test_committed_parameters_place_every_code(tmp_path, corner, vdd):
+    delays = model.run_model(tmp_path, ROOT / "model" / "parameters" / f"{corner}.params", vdd)
+    fine = delays[(FINE, 255)] - delays[(FINE, 0)]
+    wide = delays[(WIDE, 255)] - delays[(WIDE, 0)]
+    assert 300e-12 < fine < 1.5e-9
+    assert wide / fine == pytest.approx(2, abs=0.1)
