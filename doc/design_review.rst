@@ -145,27 +145,27 @@ and pending findings stand on the pending list.
        between the routes from the slope outputs' different layers and neighbours.
      - DNL, tap INL
      - Slope outputs drawn as mirror images and as short as the matching allows.
-     - pending; ``interp`` at every corner in CI shows the DNL (open), and the route-offset note is not written yet
+     - open; ``interp`` at every corner in CI shows the DNL (open), and the note on the core's route offset gives route b later than a by 4.74, 8.55 and 3.94 ps at tt, ss_cold and ff_hot on the extraction against 0 on the schematic (``core_dnl`` by ``signoff sim``); the slope outputs are not redrawn yet
    * - F10
      - The core row keeps the other input early at code 16, where the macro moves it two
        steps later, so it never meets the interval boundary as the macro does.
      - DNL
      - The core bench's code-16 period as in the macro, and the idle route's effect found
        at its cause.
-     - pending; ``core_dnl`` still keeps the other input early, and ``interp_dnl`` is open
+     - pending; ``core_dnl`` still keeps the other input early, and ``interp_dnl`` is open; a copy of the core bench with the idle input two steps later moved the boundary step by 0.04 to 0.21 ps, within the bench's own scatter, and did not show the -0.55 LSB of ``interp`` at ff_hot (note on the core's route offset)
    * - F11
      - Code 255 wide rises 3 ps before the reference falls at ss_cold and 45 % duty, and the
        lead-in is longer than any row needs.
      - lost output edge
      - The fewest lead-in elements that hold e1 - e0 within 0.25 LSB, a faster path from
        the chain to ``out``.
-     - pending; ``wide_full_scale`` (4.56 ns at ss_cold, open) and ``function_duty`` in CI
+     - pending; ``wide_full_scale`` (4.56 ns at ss_cold, open) and ``function_duty`` in CI; the note on power and delay by block splits code 255 wide at ss_cold by stage (0.74 ns in the lead-in), and the note on the lead-in gives 8 elements as the fewest that hold every step within 0.25 LSB; the line is not shortened yet
    * - F12
      - Power reads 2.10 mW against 1.8 in the fine range, with no measured budget, and a
        wide-range copy read 2.11 mW.
      - power
      - A block-by-block power run in both ranges, and cuts where no edge is timed.
-     - pending; ``power`` runs the fine range only in CI and is open
+     - pending; ``power`` runs the fine range only in CI and is open; the note on power and delay by block gives 2.105 mW (fine) and 2.109 mW (wide) at tt split by block, with the extracted core 0.23 mW over its schematic
    * - F13
      - The tap INL misses at 3.97 LSB, mostly through the offset between the routes
        (+2.84 ps on average on the extraction).

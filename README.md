@@ -24,78 +24,99 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 
 ## Results
 
-Every figure below is from transistor-level simulation, made by one run of `.ci/run` on a
-clean clone of this project (2026-12-21, commit fca4de1), which ran `signoff run` on both
-configurations. The core (slope controls, mirror and interpolator) is simulated from the
-capacitance-only extraction of its drawing. The rest of the macro is the schematic with
-junction areas and estimated wire loads. The model does not exist yet. Rows marked open
-stand on the pending list, `signoff/pending`. The commits after that run change no
-circuit. They bring the pending list and the documents to that run's figures, and halve the
-time step of the `history` bench, whose row is then given from `signoff sim` of that bench
-alone at every corner on the final revision (core extracted, as in CI).
+Every figure below comes from one run of `.ci/run` on a clean clone of this project
+(2026-12-22, commit c7d58e1), which ran `signoff run` on both configurations. The
+transistor figures are ngspice runs in which the core (slope controls, mirror and
+interpolator) is simulated from the capacitance-only extraction of its drawing, and the rest
+of the macro is the schematic with junction areas and estimated wire loads. The model's
+figures come from the timed model with parameters from block runs of the same netlists, the
+logic figures from Icarus, and the decoder's timing from the stock OpenROAD flow on its
+routed layout. Rows marked open stand on the pending list, `signoff/pending`. The commits
+after that run add design notes, block benches outside CI, the model's parameter files and
+these documents, and change no circuit and no bench that CI runs.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.3 | 65.2 | 37.0 | `codes_fine` | met |
-| Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | `codes_fine` | met |
-| Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.23 | 0.40 | 0.55 | `interp` | open |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.27 | 3.86 | 8.61 | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.97 | | | `tap_inl` | open |
-| Full 256-code INL (LSB, model) | at most 3 | | | | `model` | not built |
-| Model against transistors (LSB) | at most 1 | | | | `codes_fine` | not built |
-| Wide span over fine span | 1.92 to 2.08 | 2.005 | 2.008 | 2.012 | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.82 | 3.88 | 1.20 | `supply_step` | met |
-| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 2.10 | | | `power` | open |
-| Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | `function` | met |
-| Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | `duty` | met |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.21 | 4.56 | 2.59 | `function` | open |
-| Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.75 | 1.22 | `decoder` | met |
-| Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | `decoder` | met |
-| Core path from kit-buffered edges, errors (count) | 0 | 0 | | | `core_path` | met |
-| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.31 | | | `core_path` | met |
-| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.09 | 0.04 | 0.04 | `history`, by `signoff sim` | met |
-| Code 0 delay, fine / wide range (ns) | | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | `codes_fine`, `codes_wide` | measured |
-| Drawn core alone, interpolated \|DNL\| (LSB, extracted) | at most 0.5 | 0.07 | 0.05 | 0.10 | `core_dnl` | met |
+| Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.3 | 65.2 | 37.0 | transistors | `codes_fine` | met |
+| Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | transistors | `codes_fine` | met |
+| Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | transistors | `codes_wide` | met |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.23 | 0.40 | 0.55 | transistors | `interp` | open |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.27 | 3.86 | 8.61 | transistors | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.97 | | | transistors | `tap_inl` | open |
+| Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.31 | 2.94 | 2.33 | model | `model` | met |
+| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.84 | 0.77 | 1.43 | model and transistors | `codes_fine` | open |
+| Wide span over fine span | 1.92 to 2.08 | 2.005 | 2.008 | 2.012 | transistors | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.82 | 3.88 | 1.20 | transistors | `supply_step` | met |
+| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 2.10 | | | transistors | `power` | open |
+| Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | transistors | `function` | met |
+| Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | transistors | `duty` | met |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.21 | 4.56 | 2.59 | transistors | `function` | open |
+| Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.75 | 1.22 | decoder gates as transistors | `decoder` | met |
+| Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | decoder gates as transistors | `decoder` | met |
+| Core path from kit-buffered edges, errors (count) | 0 | 0 | | | transistors | `core_path` | met |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.31 | | | transistors | `core_path` | met |
+| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.09 | 0.04 | 0.04 | transistors | `history` | met |
+| Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 1.43 | | | model | `model` | met |
+| Decoder testbench failures (count) | 0 | 0 | | | Icarus | `logic` | met |
+| Decoder outputs unknown after reset (count) | 0 | 0 | | | Icarus | `logic` | met |
+| Decoder setup slack, worse of slow and fast corner (ns) | at least 0 | -0.19 (slow) | | | routed layout, stock flow | `flow` | open |
+| Decoder hold slack, worse of slow and fast corner (ns) | at least 0 | 0.49 (fast) | | | routed layout, stock flow | `flow` | met |
+| Decoder routing violations (count) | 0 | 0 | | | routed layout, stock flow | `flow` | met |
+| Code 0 delay, fine / wide range (ns) | | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | transistors | `codes_fine`, `codes_wide` | measured |
+| Drawn core alone, interpolated \|DNL\| (LSB) | at most 0.5 | 0.07 | 0.05 | 0.10 | extracted core | `core_dnl` | met |
 
-The limits from the duty row down to the history row, and the drawn core's row, are the
-project's own. The duty range, full-scale delay and decoder settling follow the case of the
-reference duty in the design review. The core-path rows run at tt only and carry the
-planted mux fault. The history row holds each edge after an unlike code to its settled
-repeat. At the CI run's 20 ps step its settled repeats differed by up to 0.26 ps and it
-read 0.33, 0.03 and 0.37 LSB. At 10 ps the repeats agree within 0.05 ps and the figure is
-the one above (note on the history row after the finger redesign). The logic bench, the
-reset test and the decoder's stock-flow rows are not built yet.
+The logic and flow rows have no transistor corner, and the table gives them under tt. The
+flow times the decoder at its own Liberty corners (ss_n40C_1v60 and ff_n40C_1v95) with a
+5 % derate. The limits from the duty row down to the history row, the model's nominal row
+and the drawn core's row are the project's own. The duty range, full-scale delay and decoder
+settling follow the case of the reference duty in the design review. The core-path rows and
+the nominal model row run at tt only and carry the planted circuit faults.
 
-Most of what is open comes from the drawn core and the tap path. The first drawing of the
-core coupled the two slope controls through its wiring and gave an interpolated DNL of 2.4
-to 2.8 LSB. The present drawing shields them from each other, and its fingers carry twice
-the current, which cut the DNL to 0.23 to 0.55 LSB (notes on the bias-line coupling and on
-the ramp speed). What is left of it is the step into each next interval, short at tt and
-ff_hot and long at ss_cold. A run on the schematic core was already short at tt, so the
-routes of the tap path probably carry a share of it. The same tap path sets the
-coarse-tap INL (note on the tap path offset). The faster fingers cost
-about 0.1 mW of the 2.10 mW.
+Most of what is open comes from the drawn core and the tap path. The drawn core parts the
+two routes, so that route b is 4 to 9 ps later than route a on the extraction and not at all
+on the schematic (note on the core's route offset), and that offset is the largest share of
+the coarse-tap INL. The step into each next interval sets the interpolated DNL. The power
+splits block by block in the note on power and delay by block: the extracted core and the
+chains that drive its wiring take 0.93 mW, and the line 0.67 mW. Code 255 wide spends
+0.74 ns of its 4.56 ns at ss_cold in the lead-in. The model meets its INL row but misses
+the transistors by 1.43 LSB at ff_hot (note on the model match at ff_hot), and the routed
+decoder misses its settling time by 0.19 ns at the slow corner (note on the decoder setup
+slack).
 
 ## Getting started
 
-You need the tools of this machine's image on the PATH (ngspice, Yosys, Icarus Verilog, Python 3.11 with
-NumPy) and the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`). Sign-off uses the
-`signoff` command, which the project needs and does not ship. Only a run whose last line
-is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on
-the pending list in `signoff/pending`.
+You need ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`,
+KLayout's Python module and Python 3.11 with NumPy on the PATH, and the SKY130 kit in
+`$PDK_ROOT` (default `/opt/pdk`). Sign-off uses the `signoff` command, which the project
+needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failing item stands on the pending list in
+`signoff/pending`.
 
 Run the whole circuit at the typical corner and print its delay against code:
 
     make run
 
+`make run` builds the decoder's gate netlist, the bench inputs and the drawn core, then
+runs the `function` bench at tt through `signoff sim`. The simulation takes about 25
+minutes on one core. While it runs, a line `run: N min, still simulating` appears every
+minute. When it ends, the run prints what `signoff sim` printed (the bench's figures
+`errors` and `span_ratio` with the row verdicts), then one line for each measured
+period:
+
+    period  3 code  16 fine delay   1737.82 ps
+
+which gives the index of the measured period, the code and range that the decoder held,
+and the delay from the rising `ref` edge to the rising `out` edge (this line is from the
+CI run named under Results). Any error is printed above these lines with its period.
+
 Run the tests:
 
     make test
 
-`make test` builds the decoder's gate netlist and the bench inputs, then runs the tests
-of the measurement scripts and the netlist writer. CI (`.ci/run`) runs the same, then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make test` installs pytest if it is missing, builds the same inputs, then runs the tests
+of the measurement scripts, the model's reader and the netlist writer. CI (`.ci/run`) runs
+the same, then `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## Ports
 
@@ -126,11 +147,34 @@ in `doc/notes/`.
 | bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
 | interpolator cell | `circuit/picell.spice` | `benches/blocks/core_interp.sp` | `interp-cell-threshold` |
 | interpolator and output stage | `circuit/interp.spice` | `benches/blocks/core_interp.sp` | `interp-boundary-step` |
-| core (slope controls, mirror, interpolator) | `circuit/core.spice`, drawn by `layout/core.py` | `benches/blocks/core_interp.sp` (also the `core_dnl` row), `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `layout-*` |
+| core (slope controls, mirror, interpolator) | `circuit/core.spice`, drawn by `layout/core.py` | `benches/blocks/core_interp.sp` (also the `core_dnl` row), `core_nobias.sp`, `core_range.sp` | `core-bias-settling`, `core-route-offset`, `layout-*` |
 | reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | `slope-reset-after-wide-code` |
 | supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp`, `benches/history.sp` | `bench-supply-step-landing`, `supply-ringing-history` |
-| top | `circuit/sumskew.spice` | `benches/function.sp` | `bench-*` |
-| decoder | `logic/decoder.sv` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp` | `decoder-*` |
+| top | `circuit/sumskew.spice` | `benches/function.sp`, `benches/blocks/power_budget*.sp`, `delay_stages.sp` | `bench-*`, `power-delay-budget` |
+| decoder | `logic/decoder.sv`, stock flow by `logic/flow.sh` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp`, `logic/decoder_tb.sv`, `logic/reset_tb.sv` | `decoder-*` |
+| timed model | `model/sumskew.sv`, parameters in `model/parameters/` | `tools/model.py` (the `model` bench), `model/sweep_tb.sv` | `model-*` |
+
+## Timed model and decoder flow
+
+`model/sumskew.sv` is a timed real-number SystemVerilog model of the macro with its ports.
+It contains the decoder and places the edge of `out` from the element delays, tap errors,
+interpolation weights and supply coefficient of one corner (datasheet, section Timed
+model). The `model` bench measures those parameters from block runs of the line, the mux
+and the core at each corner, runs the model over all 256 codes of both ranges in Icarus
+and gives its INL, and `codes_fine` compares the model with the transistors over its 64
+sampled codes. The parameter files in `model/parameters/` come from the same block runs
+with nominal devices. Write them again after a circuit change with:
+
+    make model-parameters
+
+The decoder's own testbench (`logic/decoder_tb.sv`) drives random and corner codes through
+the decoder and the model and checks every select, pair enable and output delay, and the
+reset test (`logic/reset_tb.sv`) looks for an unknown output after `rst_n`. Both run under
+`tools/logic_bench.py`. `make flow` takes the decoder through the stock OpenROAD flow for
+sky130hd from synthesis to the routed and filled layout, and times it at its slow and fast
+corners with a 5 % derate (`logic/flow.sh`, about 4 minutes on two cores). The flow's own
+`make lvs` fails on sky130hd as installed, so the flow stops at the GDS and no LVS of the
+decoder is run.
 
 ## Drawn core
 
@@ -160,7 +204,8 @@ about 104 fF of wiring (note on the slope output load).
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top `sumskew.spice` |
-| `logic/` | the decoder in SystemVerilog and its Yosys script |
+| `logic/` | the decoder in SystemVerilog, its Yosys script, its testbenches and its stock-flow script |
+| `model/` | the timed real-number model, its code-sweep testbench and its parameters at each corner |
 | `benches/` | the ngspice benches that `signoff` runs, and block benches under `blocks/` |
 | `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer |
 | `tests/` | tests of the tools, planted faults under `faults/` |
@@ -171,27 +216,34 @@ about 104 fF of wiring (note on the slope output load).
 ## Bench times
 
 Each run is one ngspice process on one core. `signoff run` holds as many runs as the
-machine has cores, and each code sweep runs its three parts side by side beside them, so
-the machine is oversubscribed while the sweeps run. The run named above took 93 minutes
-for the whole `.ci/run` (74 minutes for the specification check of the macro, 3.5 for its
-planted fault, then 15 for the core's configuration) and 606 minutes of CPU on 8 cores,
-against the 45 minutes that CI should take. One block-bench run shared the machine at the
-lowest priority for most of that time. The overrun stands on the pending list. The wall
-times below are from the same run, taken from the times of each run's files.
+machine has cores, and each code sweep runs its three parts and its model block runs side
+by side beside them, so the machine is oversubscribed while the sweeps run. The run named
+under Results took 74 minutes for the whole `.ci/run` on 8 cores (66 minutes for the
+specification check of the macro, 1.6 for its three planted faults, then 6 for the core's
+configuration), and the run of d57d6c7 on the same benches took 93 minutes. Block runs
+outside CI shared the machine at low priority for most of the 74 minutes. The budget is 80
+minutes, so `ci_time` stays on the pending list until the margin holds. The wall times
+below are from the run of c7d58e1, taken from the times of each run's files. They include
+the time that a run waited for a core, so the CPU time of a run is shorter. CPU time was
+not recorded a run.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
 |---|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | 25 to 26 | whole macro, decoder as transistors |
-| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 | whole macro, decoder as transistors |
-| `codes_fine`, `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 19 to 37 a part | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | 26 | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | 11 to 14 | analog path, selects from sources |
-| `supply_step` | 3 corners | 10 | 10 to 12 | whole macro, decoder as transistors |
-| `power` | tt | 20 | 16 | whole macro, decoder as transistors |
+| `function` | 3 corners | 25, and 2 with no bias | 22 to 24 | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 to 10 | whole macro, decoder as transistors |
+| `codes_fine` | 3 corners, 3 parts and the model's block runs each | 23, 27 and 34 | 27 to 32 a corner | whole macro, decoder in Icarus |
+| `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 21 to 31 a corner | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | 27 | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | 5 to 15 | analog path, selects from sources |
+| `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.4 to 3.6 | line, mux and core, then the model in Icarus |
+| `supply_step` | 3 corners | 10 | 7 to 11 | whole macro, decoder as transistors |
+| `power` | tt | 20 | 18 | whole macro, decoder as transistors |
 | `core_path` | tt, and once for the planted fault | 21 | 5 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 at a 10 ps step | 5 at 20 ps, 8 to 10 at 10 ps (`signoff sim`) | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | 2 to 3 | decoder as transistors |
-| `core_dnl` | 3 corners | 22, twice | about 15 | extracted core from stand-in chains |
+| `history` | 3 corners | 24 at a 10 ps step | 4.5 to 5.6 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | 3 | decoder as transistors |
+| `logic` | once | | under 0.1 | decoder and model in Icarus |
+| `flow` | once | | 3.3 | stock OpenROAD flow, two cores |
+| `core_dnl` | 3 corners | 22, twice | under 6 | extracted core from stand-in chains |
 
 A period of the whole macro on the schematic core cost about 27 s of one core at tt with KLU, most of it in
 device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap

@@ -53,31 +53,81 @@ run times at the slow and fast corners.
 
 ## Characteristics
 
-Every figure is from transistor-level ngspice simulation in the sign-off run of 2026-12-21
-on a clean clone of commit fca4de1 (`signoff run signoff/sumskew.toml`). The core (slope
-controls, mirror and interpolator) is simulated from the capacitance-only extraction of
-its layout. The rest of the macro is the schematic, with junction areas and estimated wire
-loads. No figure is from the model yet. Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.62 V,
--40 C) and ff_hot (ff, 1.98 V, 85 C). An LSB is a sixteenth of the coarse step of the range
+Every figure comes from the sign-off run of 2026-12-22 on a clean clone of commit c7d58e1
+(`.ci/run`, which runs `signoff run` on `signoff/sumskew.toml` and
+`signoff/sumskew_core.toml`), unless its row says otherwise. The Kind column says what made
+it. Transistor figures are ngspice runs in which the core (slope controls, mirror and
+interpolator) is simulated from the capacitance-only extraction of its layout and the rest
+of the macro is the schematic, with junction areas and estimated wire loads. Model figures
+come from the timed model with parameters from block runs of the same netlists. Corners are
+tt (1.8 V, 25 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). An LSB is a sixteenth of the coarse step of the range
 and corner.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| Coarse step, fine range (largest of 15) | code sweep | 46.3 | 65.2 | 37.0 | ps |
-| Fine LSB, fine range | span over 255 codes | 2.72 | 3.80 | 2.19 | ps |
-| Code 0 delay, fine / wide range | from `ref` to `out`, code sweeps | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | ns |
-| Code 255 delay, wide range | from `ref` to `out` | 3.21 | 4.56 | 2.59 | ns |
-| Span, codes 0 to 255, fine / wide | | 693 / 1389 | 970 / 1949 | 559 / 1124 | ps |
-| Wide span over fine span | | 2.005 | 2.008 | 2.012 | |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.23 | 0.40 | 0.55 | LSB |
-| Coarse-tap INL before trim | worst of 10 mismatch samples | 3.97 | | | LSB |
-| Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | |
-| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.82 | 3.88 | 1.20 | % |
-| Supply power | 100 MHz, 16 codes, decoder included | 2.10 | | | mW |
-| Decoder outputs settled after the falling `ref` edge | | 1.53 | 2.75 | 1.22 | ns |
-| Core area | drawn core, LVS figure | 17,588 | | | um2 |
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit | Kind |
+|---|---|---|---|---|---|---|
+| Coarse step, fine range (largest of 15) | code sweep | 46.3 | 65.2 | 37.0 | ps | transistors |
+| Fine LSB, fine range | span over 255 codes | 2.72 | 3.80 | 2.19 | ps | transistors |
+| Code 0 delay, fine / wide range | from `ref` to `out`, code sweeps | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | ns | transistors |
+| Code 255 delay, wide range | from `ref` to `out` | 3.21 | 4.56 | 2.59 | ns | transistors |
+| Span, codes 0 to 255, fine / wide | | 693 / 1389 | 970 / 1949 | 559 / 1124 | ps | transistors |
+| Wide span over fine span | | 2.005 | 2.008 | 2.012 | | transistors |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.23 | 0.40 | 0.55 | LSB | transistors |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 3.97 | | | LSB | transistors |
+| Endpoint INL before trim, 256 codes | worst of 3 mismatch samples, fine and wide range | 2.31 | 2.94 | 2.33 | LSB | model |
+| Endpoint INL before trim, 256 codes | nominal devices | 1.43 | | | LSB | model |
+| Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | | transistors |
+| Periods with a missing, extra or misplaced edge | 45 and 55 % `ref` duty, codes 0 and 255 fine and 255 wide | | 0 and 0 | | | transistors |
+| Span sensitivity to supply, fine / wide | line run 20 mV up (`kv_per_volt` of the model's parameters) | -0.65 / -1.29 | -1.60 / -3.22 | -0.35 / -0.70 | ps/mV | block run, nominal devices |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.82 | 3.88 | 1.20 | % | transistors |
+| Supply power | 100 MHz, 16 codes of the fine range, decoder included | 2.10 | | | mW | transistors |
+| Decoder outputs settled after the falling `ref` edge | decoder gates mapped at tt | 1.53 | 2.75 | 1.22 | ns | transistors |
+| Decoder outputs settled after the falling `ref` edge, routed | stock flow, 5 % derate, slack against 3.0 ns | | -0.19 (ss_n40C_1v60) | | ns | routed layout |
+| Model against transistors | 64 codes of the fine range, referred to code 0 | 0.84 | 0.77 | 1.43 | LSB | model and transistors |
+| Core area | drawn core, LVS figure | 17,588 | | | um2 | layout |
 
-The full-scale INL over 256 codes is to come from the model, which is not built yet.
+The supply sensitivity comes from the line alone, in the model's parameter files (`make
+model-parameters` at c7d58e1), and the model applies it to the whole delay. The step row is
+the whole macro.
+
+## Timed model
+
+`model/sumskew.sv` is a timed real-number SystemVerilog model of the macro for chip-level
+simulation. It has the macro's ports, with `vdd`, `vss` and `ibias` as `real`, and it
+contains the decoder of `logic/decoder.sv`, so codes and ranges are sampled on the falling
+`ref` edge exactly as in the macro. For code `16 i + f` in range `r` (0 fine, 1 wide), the
+rising edge of `out` is placed after the `ref` rise at
+
+    d = [t0(r) + (1 - w) (L(i) + e(r, i)) + w (L(i + 1) + e(r, i + 1))] (1 + kv (vdd - vss - vdd0))
+
+where `L(k)` is the sum of the first `k (r + 1)` element delays of the line, `e(r, k)` is
+the error of tap `k` on its own route (even taps on a, odd taps on b), and `w` is the
+interpolation weight of fine code `f` for the parity of the early tap `i`, measured at
+fine codes 0, 4, 8, 12 and 16 and interpolated between them. `out` falls with `ref`, stays
+low while `ibias` is under 2 uA, and goes to `x` for an undecoded select.
+
+The parameters of a corner are read from a text file named by the plusarg
+`+sumskew_parameters=FILE` (default `sumskew.params`). The files in `model/parameters/`
+are written by `tools/model.py` from block simulations of the line, the mux and the core at
+each corner with nominal devices, and each file names the run that wrote it. Compile the
+model with the decoder:
+
+    iverilog -g2012 -o sim.vvp logic/decoder.sv model/sumskew.sv your_testbench.sv
+    vvp -n sim.vvp +sumskew_parameters=model/parameters/tt.params
+
+| Parameter | Values | Meaning |
+|---|---|---|
+| `vdd0` | 1 | supply of the block runs (V) |
+| `kv_per_volt` | 1 | relative change of every delay per volt of supply |
+| `t0_fine_ps`, `t0_wide_ps` | 1 each | delay of tap 0 from `ref` to `out` |
+| `element_ps` | 32 | delay of each line element |
+| `tap_error_fine_ps`, `tap_error_wide_ps` | 17 each | each tap's delay to `out` beside the line's, on its own route |
+| `weight_fine_even`, `weight_fine_odd`, `weight_wide_even`, `weight_wide_odd` | 17 each | interpolation weight of fine codes 0 to 16 |
+
+Referred to code 0, the model's delays agree with the transistors' within 0.84, 0.77 and
+1.43 LSB at tt, ss_cold and ff_hot over the 64 sampled codes of the fine range
+(`codes_fine`, which characterises its own model at its corner). The model has no
+mismatch of its own. Its tap errors are those of the devices that its block runs draw, and
+the files in `model/parameters/` hold nominal devices.
 
 ## Curves
 
@@ -96,8 +146,14 @@ and the step into the next interval) at the three corners, from the `interp` run
 
 The drawn core, written by `make layout-picture` from `layout/core.py`.
 
-The first two plots are written by `make plots` (`tools/plots.py`) from the run folders of a
-sign-off run.
+![Model INL](img/model_inl.png)
+
+Endpoint INL of the 256 codes of the fine range from the model, for the three mismatch
+samples of each corner in the `model` runs above (model, with parameters from block runs of
+the extracted core and the schematic line and tap path).
+
+The delay, DNL and INL plots are written by `make plots` (`tools/plots.py`) from the run
+folders of a sign-off run.
 
 ## Limitations
 
@@ -109,6 +165,12 @@ sign-off run.
   limit of 4.0 ns. No edge was lost at 45 % duty in the `duty` run at ss_cold (the blanking
   gate sees `ref` through the reference buffers), but the margin left there was not
   measured.
+- The decoder, routed by the stock flow, settles 0.19 ns later than its 3.0 ns at the slow
+  corner (ss_n40C_1v60 with a 5 % derate). The mapped gates simulated as transistors settle
+  in 2.75 ns at ss_cold without the routed wiring.
+- The model follows the transistors within 0.84 LSB at tt and 0.77 LSB at ss_cold, but
+  misses them by up to 1.43 LSB at ff_hot, where its delays bow against the transistors'
+  across the intervals.
 - The coarse-tap INL before trim is 1.3 to 4.0 LSB over ten mismatch samples, over the
   2.5 LSB that the specification allows. The restoring stage of each route sets most of the
   offset between even and odd taps, and the pass gates most of the scatter between taps.
