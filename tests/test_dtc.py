@@ -133,3 +133,22 @@ def test_transition_of_a_rising_ramp():
 def test_transition_outside_its_window_fails():
     with pytest.raises(dtc.MeasureError):
         dtc.transition([0.0, 1e-9, 2e-9], [1.8, 1.8, 1.8], 0.0, 2e-9, 1.8, 0.1, 0.9)
+
+
+# Supply
+
+def test_integral_of_a_ramp_cut_between_samples():
+    time = [0.0, 1e-9, 3e-9, 4e-9]
+    values = [0.0, 1.0, 3.0, 3.0]
+    assert dtc.integral(time, values, 0.5e-9, 3.5e-9) == pytest.approx((0.375 + 4.0 + 1.5) * 1e-9)
+
+
+def test_integral_inside_one_sample_step():
+    time = [0.0, 2e-9]
+    values = [2.0, 4.0]
+    assert dtc.integral(time, values, 0.5e-9, 1.5e-9) == pytest.approx(3.0e-9)
+
+
+def test_integral_past_the_samples_fails():
+    with pytest.raises(dtc.MeasureError, match="no samples"):
+        dtc.integral([0.0, 1e-9], [1.0, 1.0], 0.0, 2e-9)

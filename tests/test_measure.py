@@ -363,3 +363,41 @@ def test_history_with_a_missing_edge_fails(tmp_path):
     waves.write(tmp_path / "history.txt", time, {"v(ref)": ref, "v(out)": out})
     with pytest.raises(SystemExit, match="no single output edge"):
         measure.main(["history", str(tmp_path), "--vdd", "1.8"])
+
+
+# Power
+
+def write_power(folder, fine_amps, wide_amps, warmup_amps=5e-3):
+    """A power run that draws a constant current in each range, and more in the periods before the measured ones."""
+    steps = [(0, FINE)] + sequence("power")
+    time, ref, out = waves.run([1e-9 + code * STEP[wide] for code, wide in steps])
+    amps = {FINE: fine_amps, WIDE: wide_amps}
+
+    def drawn(moment):
+        k = min(max(int((moment - 2e-9) // 10e-9), 0), len(steps) - 1)
+        return warmup_amps if k < SKIPPED else amps[steps[k][1]]
+    waves.write(folder / "power.txt", time, {"v(ref)": ref, "v(out)": out, "i(vsupply)": [-drawn(moment) for moment in time]})
+
+
+@pytest.mark.parametrize("fine_amps, wide_amps", [(1.0e-3, 1.2e-3), (1.2e-3, 1.0e-3)])
+def test_power_is_the_larger_of_the_two_ranges(tmp_path, capsys, fine_amps, wide_amps):
+    write_power(tmp_path, fine_amps, wide_amps)
+    measure.main(["power", str(tmp_path), "--vdd", "1.8"])
+    found = figures(capsys.readouterr().out)
+    assert found["power_fine_mw"] == pytest.approx(fine_amps * 1.8e3, abs=1e-3)
+    assert found["power_wide_mw"] == pytest.approx(wide_amps * 1.8e3, abs=1e-3)
+    assert found["power_mw"] == pytest.approx(2.16, abs=1e-3)
+
+
+def test_power_run_holds_sixteen_codes_in_each_range():
+    steps = sequence("power")[WARMUP:]
+    assert [code for code, wide in steps if wide == FINE] == [code for code, wide in steps if wide == WIDE]
+    assert len(steps) == 32 and steps[15] == (255, FINE) and steps[16] == (0, WIDE)
+
+
+def test_short_power_run_fails(tmp_path):
+    write_power(tmp_path, 1e-3, 1e-3)
+    lines = (tmp_path / "power.txt").read_text().splitlines()
+    (tmp_path / "power.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(SystemExit, match="reference periods"):
+        measure.main(["power", str(tmp_path), "--vdd", "1.8"])

@@ -1,5 +1,6 @@
 """Delay measurement for Sumskew benches"""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -124,6 +125,23 @@ def transition(time, volts, start, end, vdd, low, high):
         if first and last and last[0] > first[0]:
             return last[0] - first[0], falling
     raise MeasureError(f"no whole edge between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+
+
+# Supply
+
+def integral(time, values, start, end):
+    """Integral of a sampled waveform from start to end, linear between samples."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"no samples cover {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+
+    def at(moment, k):
+        share = (moment - time[k - 1]) / (time[k] - time[k - 1])
+        return values[k - 1] + share * (values[k] - values[k - 1])
+
+    first = max(bisect.bisect_right(time, start), 1)
+    last = bisect.bisect_left(time, end)
+    points = [(start, at(start, first))] + list(zip(time[first:last], values[first:last])) + [(end, at(end, max(last, 1)))]
+    return sum((right - left) * (low + high) / 2 for (left, low), (right, high) in zip(points, points[1:]))
 
 
 # Code sweeps

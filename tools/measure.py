@@ -291,11 +291,36 @@ def tap_inl(folder, vdd):
     say("inl_lsb", abs(dtc.worst(inl)))
 
 
+# Power
+
+def power(folder, vdd):
+    columns = dtc.read_wrdata(folder / "power.txt", ["v(ref)", "v(out)", "i(vsupply)"])
+    steps, found = measured_periods(folder / "power.txt", "power", vdd, columns)
+    time, current = columns["time"], columns["i(vsupply)"]
+
+    # Sum the charge and time of each range
+    charge, duration = {FINE: 0.0, WIDE: 0.0}, {FINE: 0.0, WIDE: 0.0}
+    for k, ((code, wide), period) in enumerate(zip(steps, found)):
+        drawn = -dtc.integral(time, current, period.start, period.end)
+        length = period.end - period.start
+        print(f"period {k:2d} code {code:3d} {'wide' if wide else 'fine'} power {drawn / length * vdd * 1e3:7.4f} mW")
+        charge[wide] += drawn
+        duration[wide] += length
+    if not all(duration.values()):
+        raise dtc.MeasureError("the power run needs measured periods in both ranges")
+
+    # Take the range that draws more
+    fine, wide = (charge[kind] / duration[kind] * vdd * 1e3 for kind in (FINE, WIDE))
+    say("power_fine_mw", fine)
+    say("power_wide_mw", wide)
+    say("power_mw", max(fine, wide))
+
+
 # Command line
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Print the figures of a bench run.")
-    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl", "core_path", "history"])
+    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl", "core_path", "history", "power"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(arguments)
@@ -311,7 +336,8 @@ def main(arguments):
          "interp": lambda: interp(folder, options.vdd),
          "tap_inl": lambda: tap_inl(folder, options.vdd),
          "core_path": lambda: core_path(folder, options.vdd),
-         "history": lambda: history(folder, options.vdd)}[options.bench]()
+         "history": lambda: history(folder, options.vdd),
+         "power": lambda: power(folder, options.vdd)}[options.bench]()
     except dtc.MeasureError as error:
         sys.exit(f"measure: {error}")
 

@@ -33,8 +33,14 @@ SWEEP_CODES = sorted(set().union(*SWEEP_PARTS))
 # Supply step: quiet and stepped periods of codes 0 and 255
 SUPPLY_STEP_CODES = [0, 255, 0, 255, 0, 255]
 
-# Power: sixteen codes spread over the range
+# Power: sixteen codes spread over the range, in the fine range and then in the wide range
+# No settling periods separate the ranges, because the figure is a charge over sixteen periods
+# and not an edge. The inputs then wrap to the first step, so that the last wide period loads
+# a new code and range on its falling edge, as the last fine period does. Without it the wide
+# average lacks one decoder change and reads low.
 POWER_CODES = [17 * k for k in range(16)]
+POWER = [(code, FINE) for code in POWER_CODES] + [(code, WIDE) for code in POWER_CODES]
+WRAP = {"power": POWER[:1]}
 
 
 # Interpolator: an even and an odd interval, then the wide step at the same taps
@@ -83,5 +89,5 @@ def measured(name, part=None):
     if name == "tap_inl":
         return [("tap", k) for k in TAPS]
     if name == "power":
-        return [(code, FINE) for code in POWER_CODES]
+        return POWER
     raise KeyError(f"no sequence {name}")

@@ -4,7 +4,7 @@
 import sys
 
 from decode import decode, tap
-from sequences import CODE_CHANGE, PERIOD, REF_START, SELECT_CHANGE, WARMUP, sequence
+from sequences import CODE_CHANGE, PERIOD, REF_START, SELECT_CHANGE, WARMUP, WRAP, sequence
 
 EDGE = 100e-12
 DIRECT = ("interp", "tap_inl", "core_path", "history")
@@ -23,9 +23,13 @@ def pwl(levels, times):
 def sources(name, part=None):
     """Kit-buffered code, range and reset inputs of the macro for the named sequence."""
     steps = [(0, 0)] + sequence(name, part)
+    periods = len(steps)
+
+    # Add the wrap step, whose own period is not run
+    steps += WRAP.get(name, [])
     times = [0.0] + [REF_START + (period - 1) * PERIOD + CODE_CHANGE for period in range(1, len(steps))]
     title = name if part is None else f"{name} part {part}"
-    lines = [f"* Inputs of the {title} bench, written by tools/stimulus.py", f".param periods={len(steps)} warmup={WARMUP}"]
+    lines = [f"* Inputs of the {title} bench, written by tools/stimulus.py", f".param periods={periods} warmup={WARMUP}"]
 
     # Drive each code bit and the range
     for bit in range(8):
