@@ -76,7 +76,7 @@ STUB = 0.40
 PAD_GAP = 0.40
 TRACK_PITCH = 0.42
 COLUMN_PITCH = 0.50
-MATCHED = ("sa", "sb", "ina", "inb")
+MATCHED = ("sa", "sb", "ina", "inb", "line_a", "line_b", "cascode_a", "cascode_b")
 SIDE_COLUMNS = ["out_n_a", "join_a", "apart_a", "vss", "ina", "vss", "line_a", "cascode_a", "vss", "iref", "icas",
                 "pg"]
 ISLAND_GAP = 0.35
@@ -767,10 +767,14 @@ def track_stop(sheet, x, y):
 
 def channel(sheet, pins, pad, order, left, right):
     """Met2 tracks above a row: the given order first, then the row's own nets packed
-    left to right. Returns the track of each net and its x span."""
-    levels = {}
-    for number, net in enumerate(order):
-        levels.setdefault(net, pad + 0.55 + number * TRACK_PITCH)
+    left to right. A pair in the order shares one level, each net on its own side of the
+    row. Returns the track of each net and its x span."""
+    levels, paired = {}, set()
+    for number, entry in enumerate(order):
+        if isinstance(entry, tuple):
+            paired.update(entry)
+        for net in entry if isinstance(entry, tuple) else (entry,):
+            levels.setdefault(net, pad + 0.55 + number * TRACK_PITCH)
     spans = {}
     for x, _, net in pins:
         spans.setdefault(net, []).append(x)
@@ -787,19 +791,20 @@ def channel(sheet, pins, pad, order, left, right):
         levels[net] = pad + 0.55 + (len(order) + number) * TRACK_PITCH
 
     # Bring every pin up to its track
-    # The lower of the slope inputs and of the slope outputs runs on to the shield below its
-    # twin, so that both twins' stubs have nearly the same length and neither ends under the
-    # other's track.
+    # The lower of two twins runs on to the highest shield below its twin, so that both
+    # twins' stubs have nearly the same length and neither ends under the other's track.
+    shields = [pad + 0.55 + number * TRACK_PITCH for number, net in enumerate(order) if net == "vss"]
     for x, y, net in pins:
         top = levels[net]
-        if net in MATCHED and levels.get(twin(net), 0.0) > top:
-            top = levels[twin(net)] - TRACK_PITCH
+        partner = levels.get(twin(net) or "", 0.0)
+        if net in MATCHED and partner > top + 0.01:
+            top = max(level for level in shields if level < partner - 0.01)
         stub(sheet, x, y, levels[net], top)
 
     # Draw the tracks, full width for the supplies
     extent = {}
     for net, level in levels.items():
-        xs = spans.get(net, []) + spans.get(twin(net) or "", [])
+        xs = spans.get(net, []) + ([] if net in paired else spans.get(twin(net) or "", []))
         if net in ("vdd", "vss") or not xs:
             xs = [left, right]
         extent[net] = [min(xs) - 0.16, max(xs) + 0.16]
@@ -818,13 +823,15 @@ def draw_slopes(sheet, base, detector, middle):
     # that the early ramp's start reaches the late control through nothing but its own line.
     fingers_order = ["vss", "sb", "vss", "sa", "vss", "cascode_a", "line_a", "vss", "ina", "vss", "inb", "vss",
                      "line_b", "cascode_b", "vss"]
-    logic_order = ["join_a", "apart_a", "out_n_a", "vss", "line_a", "cascode_a", "vss", "iref", "icas", "pg",
-                   "vss", "cascode_b", "line_b", "vss", "out_n_b", "apart_b", "join_b", "vss", "ina", "vss", "inb",
-                   "vss"]
+    # The logic rows are mirror images, so each net of a shares a level with its twin, and
+    # every stub of one control has the length and neighbours of its twin's.
+    logic_order = [("join_a", "join_b"), ("apart_a", "apart_b"), ("out_n_a", "out_n_b"), "vss",
+                   ("line_a", "line_b"), ("cascode_a", "cascode_b"), "vss", "iref", "icas", "pg", "vss",
+                   ("ina", "inb"), "vss"]
     rows = [
         ("vss", finger_row(range(4), "vdd", True), fingers_order + ["out_n_a", "vss", "out_n_b", "vdd"]),
         ("vss", finger_row(range(4, FINGERS), "wide_n", False), fingers_order + ["wide_n", "vdd"]),
-        ("vss", cap_row(), ["line_a", "vss", "iref", "vss", "line_b"]),
+        ("vss", cap_row(), [("line_a", "line_b"), "vss", "iref"]),
         ("vss", logic_n("a") + mirror_n() + logic_n("b"), ["vss"] + logic_order + ["ibias", "vdd"]),
         ("vdd", logic_p("a") + mirror_p() + logic_p("b"), ["vdd"] + logic_order),
     ]

@@ -183,7 +183,7 @@ The core (both slope controls, their mirror and the interpolator array, cell
 `signoff/sumskew_core.toml`: DRC in KLayout and Magic, LVS in netgen, a capacitance-only
 extraction, and the interpolated DNL of the extracted core at every corner
 (the `core_dnl` bench, which is the block bench `benches/blocks/core_interp.sp` with its stand-in chains). The macro's configuration simulates the
-core from the same extraction. The core measures 125.3 by 140.3 um (17,588 um2, the LVS
+core from the same extraction. The core measures 125.3 by 131.9 um (16,535 um2, the LVS
 figure). Build the GDS and its picture with:
 
     make layout layout-picture
@@ -195,9 +195,11 @@ finger at each end, and the 32 interpolator cells alternate a and b in one row w
 cell at each end. Every slope input, bias line and cascode line runs between vss shields,
 so that nothing of one slope control lies next to the other's, and the two slope outputs
 run on separate shielded tracks in the interpolator (`sa` on met2 over the pfets, `sb` on
-met3 over the nfets). The two sides couple by 14 fF in all, against 255 fF in the first
-drawing (note on the bias-line coupling). The rows are long, and each slope output carries
-about 104 fF of wiring (note on the slope output load).
+met3 over the nfets). The logic rows of the two controls are mirror images, and over them
+each net of a runs on the same level as its twin of b, so that both have stubs of the same
+length beside the same neighbours (note on the route offset). The two sides couple by 11 fF
+in all, against 255 fF in the first drawing (note on the bias-line coupling). The rows are
+long, and each slope output carries about 104 fF of wiring (note on the slope output load).
 
 ## Layout of the repository
 

@@ -83,7 +83,7 @@ and corner.
 | Decoder outputs settled after the falling `ref` edge | decoder gates mapped at tt | 1.53 | 2.75 | 1.22 | ns | transistors |
 | Decoder outputs settled after the falling `ref` edge, routed | stock flow, 5 % derate, slack against 3.0 ns | | -0.19 (ss_n40C_1v60) | | ns | routed layout |
 | Model against transistors | 64 codes of the fine range, referred to code 0 | 0.84 | 0.77 | 1.43 | LSB | model and transistors |
-| Core area | drawn core, LVS figure | 17,588 | | | um2 | layout |
+| Core area | drawn core, LVS figure | 16,535 | | | um2 | layout |
 
 The supply sensitivity comes from the line alone, in the model's parameter files (`make
 model-parameters` at c7d58e1), and the model applies it to the whole delay. The step row is
