@@ -145,7 +145,7 @@ and pending findings stand on the pending list.
        between the routes from the slope outputs' different layers and neighbours.
      - DNL, tap INL
      - Slope outputs drawn as mirror images and as short as the matching allows.
-     - open; ``interp`` at every corner in CI shows the DNL (open), and the note on the core's route offset gives route b later than a by 4.74, 8.55 and 3.94 ps at tt, ss_cold and ff_hot on the extraction against 0 on the schematic (``core_dnl`` by ``signoff sim``); the slope outputs are not redrawn yet
+     - open; the note on the core's route offset finds the offset in the slope inputs' wiring beside the line-joining logic and in the bias stubs, not in the slope outputs, and the logic rows' channels are now drawn as mirror images, which cut it from 4.74, 8.55 and 3.94 ps to 1.64, 2.56 and 1.41 ps at tt, ss_cold and ff_hot (``core_dnl`` by ``signoff sim``, against 0 on the schematic); ``interp`` at every corner in CI shows the DNL (open), and the slope outputs and finger rows are not yet mirror images
    * - F10
      - The core row keeps the other input early at code 16, where the macro moves it two
        steps later, so it never meets the interval boundary as the macro does.
@@ -171,7 +171,7 @@ and pending findings stand on the pending list.
        (+2.84 ps on average on the extraction).
      - tap INL
      - The drawing's offset removed (F9), and area where the splits by stage show it pays.
-     - pending; ``tap_inl`` in CI is open, and the splits by stage are not run yet
+     - open; ``tap_inl`` in CI is open, and the note on the tap path offset splits the ten samples by stage in the macro's own path (mean offset +2.84 ps from the slope stage and the chain's last stage, random offset mostly from the restoring stage, the slope stage and the chain's last stage, per-tap scatter from the pass stage, tap buffer and line, and 1 ps rms of scatter shared by every sample from supply ringing); no area has been moved yet
    * - F14
      - CI takes 88 to 94 minutes before the model and the flow are added.
      - CI time
