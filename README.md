@@ -25,63 +25,65 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this project
-(2026-12-22, commit c7d58e1), which ran `signoff run` on both configurations. The
+(2026-12-22, commit ba98a2f), which ran `signoff run` on both configurations. The
 transistor figures are ngspice runs in which the core (slope controls, mirror and
 interpolator) is simulated from the capacitance-only extraction of its drawing, and the rest
 of the macro is the schematic with junction areas and estimated wire loads. The model's
 figures come from the timed model with parameters from block runs of the same netlists, the
 logic figures from Icarus, and the decoder's timing from the stock OpenROAD flow on its
 routed layout. Rows marked open stand on the pending list, `signoff/pending`. The commits
-after that run add design notes, block benches outside CI, the model's parameter files and
-these documents, and change no circuit and no bench that CI runs.
+after that run add design notes and these documents, and change no circuit and no bench
+that CI runs.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 46.3 | 65.2 | 37.0 | transistors | `codes_fine` | met |
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 44.4 | 62.9 | 35.9 | transistors | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | transistors | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | transistors | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.23 | 0.40 | 0.55 | transistors | `interp` | open |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.27 | 3.86 | 8.61 | transistors | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.97 | | | transistors | `tap_inl` | open |
-| Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.31 | 2.94 | 2.33 | model | `model` | met |
-| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.84 | 0.77 | 1.43 | model and transistors | `codes_fine` | open |
-| Wide span over fine span | 1.92 to 2.08 | 2.005 | 2.008 | 2.012 | transistors | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.82 | 3.88 | 1.20 | transistors | `supply_step` | met |
-| Power at 100 MHz over 16 codes (mW) | at most 1.8 | 2.10 | | | transistors | `power` | open |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.29 | 0.31 | 0.499 | transistors | `interp` | met |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.47 | 4.00 | 8.79 | transistors | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.31 | | | transistors | `tap_inl` | open |
+| Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.41 | 2.94 | 2.23 | model | `model` | met |
+| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.73 | 0.55 | 1.16 | model and transistors | `codes_fine` | open |
+| Wide span over fine span | 1.92 to 2.08 | 2.009 | 2.008 | 2.010 | transistors | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.94 | 3.80 | 1.27 | transistors | `supply_step` | met |
+| Power at 100 MHz over 16 codes, larger of the two ranges (mW) | at most 1.8 | 2.06 | | | transistors | `power` | open |
 | Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | transistors | `function` | met |
 | Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | transistors | `duty` | met |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.21 | 4.56 | 2.59 | transistors | `function` | open |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.19 | 4.53 | 2.57 | transistors | `function` | open |
 | Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.75 | 1.22 | decoder gates as transistors | `decoder` | met |
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | decoder gates as transistors | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | transistors | `core_path` | met |
-| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.31 | | | transistors | `core_path` | met |
-| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.09 | 0.04 | 0.04 | transistors | `history` | met |
-| Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 1.43 | | | model | `model` | met |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.43 | | | transistors | `core_path` | met |
+| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.11 | 0.03 | 0.06 | transistors | `history` | met |
+| Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 0.87 | | | model | `model` | met |
 | Decoder testbench failures (count) | 0 | 0 | | | Icarus | `logic` | met |
 | Decoder outputs unknown after reset (count) | 0 | 0 | | | Icarus | `logic` | met |
 | Decoder setup slack, worse of slow and fast corner (ns) | at least 0 | -0.19 (slow) | | | routed layout, stock flow | `flow` | open |
 | Decoder hold slack, worse of slow and fast corner (ns) | at least 0 | 0.49 (fast) | | | routed layout, stock flow | `flow` | met |
 | Decoder routing violations (count) | 0 | 0 | | | routed layout, stock flow | `flow` | met |
-| Code 0 delay, fine / wide range (ns) | | 1.69 / 1.82 | 2.45 / 2.61 | 1.35 / 1.46 | transistors | `codes_fine`, `codes_wide` | measured |
-| Drawn core alone, interpolated \|DNL\| (LSB) | at most 0.5 | 0.07 | 0.05 | 0.10 | extracted core | `core_dnl` | met |
+| Code 0 delay, fine / wide range (ns) | | 1.67 / 1.80 | 2.41 / 2.57 | 1.33 / 1.45 | transistors | `codes_fine`, `codes_wide` | measured |
+| Drawn core alone, interpolated \|DNL\| (LSB) | at most 0.5 | 0.07 | 0.06 | 0.10 | extracted core | `core_dnl` | met |
 
 The logic and flow rows have no transistor corner, and the table gives them under tt. The
 flow times the decoder at its own Liberty corners (ss_n40C_1v60 and ff_n40C_1v95) with a
 5 % derate. The limits from the duty row down to the history row, the model's nominal row
 and the drawn core's row are the project's own. The duty range, full-scale delay and decoder
 settling follow the case of the reference duty in the design review. The core-path rows and
-the nominal model row run at tt only and carry the planted circuit faults.
+the nominal model row run at tt only and carry the planted circuit faults. The interpolated
+DNL meets its limit at ff_hot by 0.001 LSB, so it has no margin there.
 
-Most of what is open comes from the drawn core and the tap path. The drawn core parts the
-two routes, so that route b is 4 to 9 ps later than route a on the extraction and not at all
-on the schematic (note on the core's route offset), and that offset is the largest share of
-the coarse-tap INL. The step into each next interval sets the interpolated DNL. The power
-splits block by block in the note on power and delay by block: the extracted core and the
-chains that drive its wiring take 0.93 mW, and the line 0.67 mW. Code 255 wide spends
-0.74 ns of its 4.56 ns at ss_cold in the lead-in. The model meets its INL row but misses
-the transistors by 1.43 LSB at ff_hot (note on the model match at ff_hot), and the routed
-decoder misses its settling time by 0.19 ns at the slow corner (note on the decoder setup
-slack).
+Most of what is open comes from the tap path and the line. The drawn core parted the two
+routes through the wiring of the slope inputs beside the line-joining logic and through the
+bias stubs, by 4.7, 8.6 and 3.9 ps at tt, ss_cold and ff_hot. The logic rows' channels are
+now drawn as mirror images, which leaves 1.6, 2.6 and 1.4 ps (note on the core's route
+offset) and brought the DNL under its limit, the worst tap INL from 3.97 to 3.31 LSB and the
+power of the larger range from 2.13 to 2.06 mW (the same bench, by `signoff sim` before). The ten tap samples are split by stage in the note on the tap
+path offset. The power splits block by block in the note on power and delay by block, where
+the line takes 0.67 mW, and code 255 wide spends 0.74 ns of its time at ss_cold in the
+lead-in. The model meets its INL row but misses the transistors by 1.16 LSB at ff_hot (note
+on the model match at ff_hot), and the routed decoder misses its settling time by 0.19 ns
+at the slow corner (note on the decoder setup slack).
 
 ## Getting started
 
@@ -103,7 +105,7 @@ minute. When it ends, the run prints what `signoff sim` printed (the bench's fig
 `errors` and `span_ratio` with the row verdicts), then one line for each measured
 period:
 
-    period  3 code  16 fine delay   1737.82 ps
+    period  3 code  16 fine delay   1716.63 ps
 
 which gives the index of the measured period, the code and range that the decoder held,
 and the delay from the rising `ref` edge to the rising `out` edge (this line is from the
@@ -220,32 +222,32 @@ long, and each slope output carries about 104 fF of wiring (note on the slope ou
 Each run is one ngspice process on one core. `signoff run` holds as many runs as the
 machine has cores, and each code sweep runs its three parts and its model block runs side
 by side beside them, so the machine is oversubscribed while the sweeps run. The run named
-under Results took 74 minutes for the whole `.ci/run` on 8 cores (66 minutes for the
-specification check of the macro, 1.6 for its three planted faults, then 6 for the core's
-configuration), and the run of d57d6c7 on the same benches took 93 minutes. Block runs
-outside CI shared the machine at low priority for most of the 74 minutes. The budget is 80
-minutes, so `ci_time` stays on the pending list until the margin holds. The wall times
-below are from the run of c7d58e1, taken from the times of each run's files. They include
-the time that a run waited for a core, so the CPU time of a run is shorter. CPU time was
-not recorded a run.
+under Results took 64 minutes for the whole `.ci/run` on 8 cores (59 minutes for the
+specification check of the macro, 1.7 for its three planted faults, then 4 for the core's
+configuration). Earlier runs on nearly the same benches took 74 minutes (c7d58e1) and
+93 minutes (d57d6c7). Block runs outside CI shared the machine at low priority during
+these runs. The budget is 80 minutes, so `ci_time` stays on the pending list until the
+margin holds from run to run. The wall times below are from the run of ba98a2f, taken from
+the times of each run's files. They include the time that a run waited for a core, so the
+CPU time of a run is shorter. CPU time was not recorded for each run.
 
 | Bench | Runs | Periods a run | Wall time a run (min) | Deck |
 |---|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | 22 to 24 | whole macro, decoder as transistors |
-| `duty` | ss_cold at 45 and 55 % duty | 13 | 9 to 10 | whole macro, decoder as transistors |
-| `codes_fine` | 3 corners, 3 parts and the model's block runs each | 23, 27 and 34 | 27 to 32 a corner | whole macro, decoder in Icarus |
-| `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 21 to 31 a corner | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | 27 | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | 5 to 15 | analog path, selects from sources |
-| `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.4 to 3.6 | line, mux and core, then the model in Icarus |
-| `supply_step` | 3 corners | 10 | 7 to 11 | whole macro, decoder as transistors |
-| `power` | tt | 20 | 18 | whole macro, decoder as transistors |
-| `core_path` | tt, and once for the planted fault | 21 | 5 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 at a 10 ps step | 4.5 to 5.6 | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | 3 | decoder as transistors |
+| `function` | 3 corners | 25, and 2 with no bias | 18 to 19 | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | 5 | whole macro, decoder as transistors |
+| `codes_fine` | 3 corners, 3 parts and the model's block runs each | 23, 27 and 34 | 22 to 31 a corner | whole macro, decoder in Icarus |
+| `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 18 to 24 a corner | whole macro, decoder in Icarus |
+| `interp` | 3 corners | 40 at a 10 ps step | 23 | start of the line, tap path and core |
+| `tap_inl` | 10 samples at tt | 21 | 6.5 to 13 | analog path, selects from sources |
+| `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.4 to 4.7 | line, mux and core, then the model in Icarus |
+| `supply_step` | 3 corners | 10 | 6 to 9.5 | whole macro, decoder as transistors |
+| `power` | tt | 36, 16 codes in each range | 15 | whole macro, decoder as transistors |
+| `core_path` | tt, and once for the planted fault | 21 | 2 | tap path and core from kit-buffered edges |
+| `history` | 3 corners | 24 at a 10 ps step | 3 | tap path and core from kit-buffered edges |
+| `decoder` | 3 corners | 19 | 1 to 1.5 | decoder as transistors |
 | `logic` | once | | under 0.1 | decoder and model in Icarus |
-| `flow` | once | | 3.3 | stock OpenROAD flow, two cores |
-| `core_dnl` | 3 corners | 22, twice | under 6 | extracted core from stand-in chains |
+| `flow` | once | | 1.5 | stock OpenROAD flow, two cores |
+| `core_dnl` | 3 corners | 22, twice | under 4 | extracted core from stand-in chains |
 
 A period of the whole macro on the schematic core cost about 27 s of one core at tt with KLU, most of it in
 device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap

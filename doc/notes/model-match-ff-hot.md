@@ -38,7 +38,9 @@ line and the core.
 
 ## Status
 
-`model_match` stands on the pending list at 1.43 LSB (ff_hot, CI run of d57d6c7). The next
+The logic rows of the drawn core were later drawn as mirror images (note on the core's
+route offset), and the clean-clone CI run of ba98a2f read 0.73, 0.55 and 1.16 LSB at tt,
+ss_cold and ff_hot. `model_match` stands on the pending list at 1.16 LSB (ff_hot). The next
 step is a run at ff_hot that gives the model the element delays measured inside the whole
 macro (from the code sweep's own tap edges) and compares again, which splits the bow
 between the line parameters and the core weights. The interval-boundary fix of finding F10
