@@ -116,8 +116,8 @@ foreach sign 1 -1
   let offset = mean(d * parity) * 17 / 8 - mean(d * (1 - parity)) * 17 / 9
   let lsb = (d[16] - d[0]) / 256
   let inl = vecmax(abs(d - d[0] - k * (d[16] - d[0]) / 16)) / lsb
-  let errors = errors + (abs(offset - (-3 * $sign + 2 * $sign / 8 + 4 * $sign / 9)) > 1e-9)
-  let errors = errors + (abs(inl - 4 / 2.5) > 1e-6)
+  let errors = errors + (abs(offset - (-3 * $sign + 2 * $sign / 8 + 4 * $sign / 9)) gt 1e-9)
+  let errors = errors + (abs(inl - 4 / 2.5) gt 1e-6)
 end
 if errors > 0
   echo "error: tap_offset: the fit check failed"
