@@ -80,7 +80,8 @@ of the stages add up to that of the whole path. `path` is `e(k)` to the chain ou
 coarse step over 16. Note that this is the tap path alone, without the slope controls and
 the interpolator of the `tap_inl` row. The bench first checks its fit on made-up delays
 with a known offset, in both signs, and stops with an error if a crossing is missing or
-out of order.
+out of order. Until 62eeea5 that check compared with `>`, which ngspice read as an output
+redirection, so it never ran. It now compares with `gt`.
 
 Run it with `tools/simulate benches/blocks/tap_offset.sp tt SEED`. A run at a 5 ps step
 gave every offset and scatter of seed 5 within 0.06 ps of the bench's 20 ps step.
