@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 all: logic
 
 # Logic
-logic: build/logic/decoder.spice build/logic/decoder_cosim.vvp
+logic: build/logic/decoder.spice build/logic/decoder_stage.spice build/logic/decoder_cosim.vvp
 
 # Link the Liberty because Yosys scripts do not expand PDK_ROOT
 build/logic/decoder.v: logic/decoder.sv logic/synth.ys
@@ -18,6 +18,10 @@ build/logic/decoder.v: logic/decoder.sv logic/synth.ys
 
 build/logic/decoder.spice: build/logic/decoder.v tools/spice_netlist.py
 	$(PYTHON) tools/spice_netlist.py build/logic/decoder.v decoder > $@.tmp
+	mv $@.tmp $@
+
+build/logic/decoder_stage.spice: build/logic/decoder.spice tools/decoder_stage.py
+	$(PYTHON) tools/decoder_stage.py build/logic/decoder.spice > $@.tmp
 	mv $@.tmp $@
 
 build/logic/decoder_cosim.vvp: logic/decoder.sv
@@ -74,11 +78,11 @@ clean:
 	rm -rf build
 
 # Bench inputs
-BENCH_INPUTS := $(foreach name,function duty supply_step power interp tap_inl core_path history,build/benches/$(name)_stimulus.spice)
+BENCH_INPUTS := $(foreach name,function duty supply_step power macro_inl interp tap_inl core_path history,build/benches/$(name)_stimulus.spice)
 benches: $(BENCH_INPUTS)
 all: benches
 
-build/benches/%_stimulus.spice: tools/stimulus.py tools/sequences.py tools/decode.py
+build/benches/%_stimulus.spice: tools/stimulus.py tools/sequences.py tools/decode.py tools/decoder_stage.py build/logic/decoder.spice
 	mkdir -p build/benches
 	$(PYTHON) tools/stimulus.py $* > $@.tmp
 	mv $@.tmp $@

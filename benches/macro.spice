@@ -13,3 +13,4 @@
 .include $ROOT/circuit/decap.spice
 .include $ROOT/circuit/sumskew.spice
 .include $ROOT/build/logic/decoder.spice
+.include $ROOT/build/logic/decoder_stage.spice

@@ -4,7 +4,7 @@
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/benches/tap_inl_stimulus.spice
 
-* Analog path with its selects driven from sources
+* Analog path, its mux selects from the decoder's select gates and its other lines from sources
 Vsupply supply 0 {vdd}
 Cclock_load clock 0 16f
 Xdut

@@ -26,7 +26,15 @@ def test_every_part_deck_names_its_header_netlist_and_inputs(tmp_path):
     assert "$ROOT" not in deck
     assert "sumskew_analog" in sweep.defined((tmp_path / "part2" / "levels.spice").read_text())
     inputs = (tmp_path / "part2" / "stimulus.spice").read_text()
-    assert "Vrange range_source 0 pwl(0.0000n {0*vdd}" in inputs and "{1*vdd}" in inputs.split("Vrange", 1)[1].splitlines()[0]
+    assert "Vwide wide_source 0 pwl(0.0000n {1*vdd})" in inputs
+
+
+def test_every_part_takes_its_mux_selects_from_the_decoder_select_gates(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt chain in out vdd vss\n.ends chain\n")
+    sweep.write_part(tmp_path / "part1", "codes_fine", 1, tmp_path / "header.spice", tmp_path / "cells.spice")
+    inputs = (tmp_path / "part1" / "stimulus.spice").read_text()
+    assert "decoder_stage" in sweep.defined((tmp_path / "part1" / "levels.spice").read_text())
+    assert "\nXstage " in inputs and "Vsel_" not in inputs and "Vlevel_" in inputs
 
 
 def test_sweep_outside_signoff_fails(monkeypatch):

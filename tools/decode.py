@@ -20,10 +20,14 @@ def complement(name):
     return f"{stem}_n{name[len(stem):]}"
 
 
+def tap_code(k):
+    """The fine-range code whose mux selects put tap t(k) on its route: 16 k, and 255 for t16."""
+    return 255 if k == 16 else 16 * k
+
+
 def tap(k):
     """Levels that send tap t(k) alone to the interpolator through its own route."""
+    levels = decode(tap_code(k), 0)
     if k == 16:
-        levels = decode(255, 0)
         levels |= {f"pair_a{j}": 1 for j in range(16)} | {f"pair_a_n{j}": 0 for j in range(16)}
-        return levels
-    return decode(16 * k, 0)
+    return levels

@@ -178,6 +178,16 @@ def endpoint_inl_lsb(delays, lsb_per_step):
     return [(delay - (delays[0] + k * step)) / lsb for k, delay in enumerate(delays)]
 
 
+def code_inl_lsb(delay_of_code, first, last):
+    """{code: endpoint INL in LSB} of any codes, against the line through codes first and last."""
+    if first not in delay_of_code or last not in delay_of_code or last <= first:
+        raise MeasureError(f"endpoint INL needs delays at codes {first} and {last}")
+    lsb = (delay_of_code[last] - delay_of_code[first]) / (last - first)
+    if lsb <= 0:
+        raise MeasureError("the endpoints do not rise")
+    return {code: (delay - delay_of_code[first]) / lsb - (code - first) for code, delay in delay_of_code.items()}
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     if not values:

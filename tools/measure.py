@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 import dtc
-from sequences import FINE, HISTORY, HISTORY_CODES, INTERP, INTERP_CODES, SETTLE, SWEEP_PARTS, WARMUP, WIDE, sequence
+from sequences import (FINE, HISTORY, HISTORY_CODES, INTERP, INTERP_CODES, MACRO_INL, MACRO_INL_CODES, SETTLE, SWEEP_PARTS,
+                       WARMUP, WIDE, sequence)
 
 MISPLACED_LSB = 8
 RANGE_CHANGE_LSB = 1
@@ -291,6 +292,26 @@ def tap_inl(folder, vdd):
     say("inl_lsb", abs(dtc.worst(inl)))
 
 
+# Whole-macro linearity
+
+def macro_inl(folder, vdd):
+    steps, found = measured_periods(folder / "macro_inl.txt", "macro_inl", vdd)
+    faults = [(k, fault) for k, period in enumerate(found) if (fault := dtc.edge_faults(period))]
+    if steps != MACRO_INL or faults:
+        raise dtc.MeasureError(f"the linearity run needs a single output edge in each of its {len(MACRO_INL)} periods"
+                               + (f", and period {faults[0][0]} has an edge {faults[0][1]}" if faults else ""))
+    delays = first_delays(steps, found)
+    inl = dtc.code_inl_lsb(delays, MACRO_INL_CODES[0], MACRO_INL_CODES[-1])
+    for code in MACRO_INL_CODES:
+        print(f"code {code:3d} delay {delays[code] * 1e12:9.2f} ps, INL {inl[code]:+6.3f} LSB")
+    signed = dtc.worst([inl[code] for code in MACRO_INL_CODES])
+    say("lsb_ps", (delays[MACRO_INL_CODES[-1]] - delays[MACRO_INL_CODES[0]]) / (MACRO_INL_CODES[-1] - MACRO_INL_CODES[0]) * 1e12)
+    say("repeat_ps", (found[-1].delay - found[0].delay) * 1e12)
+    say("inl_worst_code", next(code for code in MACRO_INL_CODES if inl[code] == signed))
+    say("inl_signed_lsb", signed)
+    say("inl_lsb", abs(signed))
+
+
 # Power
 
 def power(folder, vdd):
@@ -320,7 +341,7 @@ def power(folder, vdd):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Print the figures of a bench run.")
-    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl", "core_path", "history", "power"])
+    parser.add_argument("bench", choices=["function", "duty", "codes_fine", "codes_wide", "supply_step", "interp", "tap_inl", "core_path", "history", "macro_inl", "power"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(arguments)
@@ -337,6 +358,7 @@ def main(arguments):
          "tap_inl": lambda: tap_inl(folder, options.vdd),
          "core_path": lambda: core_path(folder, options.vdd),
          "history": lambda: history(folder, options.vdd),
+         "macro_inl": lambda: macro_inl(folder, options.vdd),
          "power": lambda: power(folder, options.vdd)}[options.bench]()
     except dtc.MeasureError as error:
         sys.exit(f"measure: {error}")

@@ -11,7 +11,7 @@ import dtc
 import decks
 from decode import complement
 from sequences import FINE, PERIOD, REF_START, SELECT_CHANGE, WIDE
-from stimulus import SOURCE_OHMS, pwl
+from stimulus import SOURCE_OHMS, pwl, through_stage
 
 ROOT = Path(__file__).resolve().parents[1]
 LINE_DECK = ROOT / "benches" / "model_line.sp"
@@ -46,6 +46,11 @@ def log(text):
 
 # Block runs
 
+def mux_code(m):
+    """The fine-range code whose selects put t(2m) on route a and t(2m+1) on route b, t16 with t15."""
+    return 32 * m if m < 8 else 240
+
+
 def mux_levels(m):
     """Select levels of one mux-run period: t(2m) on route a and t(2m+1) on route b, t16 with t15."""
     levels = {f"sel_a{n}": int(n == m) for n in range(9)}
@@ -74,13 +79,21 @@ def core_levels(wide, early, code):
     return levels | {complement(name): 1 - level for name, level in levels.items()}
 
 
-def select_sources(levels, header):
-    """PWL sources through their own impedance for lines that change 1 ns after each falling reference edge."""
+def select_sources(levels, header, codes=None):
+    """PWL sources through their own impedance for lines that change 1 ns after each falling reference edge.
+
+    With the (code, range) of each period, the mux selects come from the decoder's select gates.
+    """
+    stage = None
+    if codes:
+        levels, stage = through_stage(levels, codes)
     times = [0.0] + [REF_START + period * PERIOD + SELECT_CHANGE for period in range(len(levels) - 1)]
     lines = [header]
     for line in levels[0]:
         lines += [f"V{line} {line}_source 0 pwl({pwl([step[line] for step in levels], times)})",
                   f"R{line} {line}_source {line} {SOURCE_OHMS}"]
+    if stage:
+        lines += ["* Select gates of the decoder", stage]
     return lines
 
 
@@ -91,7 +104,8 @@ def line_stimulus(ranges):
     """
     steps = line_steps(ranges)
     levels = [mux_levels(0) | {"wide": wide, "wide_n": 1 - wide} for wide, _ in steps]
-    lines = select_sources(levels, "* Range, selects and supply of the model's line run, written by tools/model.py")
+    lines = select_sources(levels, "* Range, selects and supply of the model's line run, written by tools/model.py",
+                           [(mux_code(0), wide) for wide, _ in steps])
     points = [(0.0, 0.0)]
     for period, (_, shift) in enumerate(steps):
         if shift != points[-1][1]:
@@ -106,7 +120,8 @@ def mux_stimulus():
     """Selects of each pair of taps, and every tap edge falling at once in each period."""
     steps = [0] * LINE_WARMUP + list(range(9))
     levels = [mux_levels(m) for m in steps]
-    lines = select_sources(levels, "* Selects and tap edges of the model's mux run, written by tools/model.py")
+    lines = select_sources(levels, "* Selects and tap edges of the model's mux run, written by tools/model.py",
+                           [(mux_code(m), FINE) for m in steps])
     points = [(0.0, 1)]
     for period in range(len(steps)):
         start = REF_START + period * PERIOD

@@ -57,6 +57,10 @@ HISTORY = [step for code in HISTORY_CODES for step in [(255, WIDE)] + [(code, FI
 # Coarse taps t0 to t16, each on its own route
 TAPS = list(range(17))
 
+# Whole-macro linearity: the first code of every interval and full scale, then code 0 again
+MACRO_INL_CODES = list(range(0, 256, 16)) + [255]
+MACRO_INL = [(code, FINE) for code in MACRO_INL_CODES + [0]]
+
 
 def sequence(name, part=None):
     """(code, range) for each period after the first, which runs at the reset code 0 in the fine range.
@@ -90,4 +94,6 @@ def measured(name, part=None):
         return [("tap", k) for k in TAPS]
     if name == "power":
         return POWER
+    if name == "macro_inl":
+        return MACRO_INL
     raise KeyError(f"no sequence {name}")

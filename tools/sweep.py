@@ -26,7 +26,7 @@ def log(text):
 
 def write_part(folder, name, part, header, netlist):
     """Write the deck, inputs and ngspice settings of one part."""
-    decks.write(folder, f"{name} part {part}", header, netlist, DECK, stimulus.sources(name, part))
+    decks.write(folder, f"{name} part {part}", header, netlist, DECK, stimulus.direct_sources(name, part, staged=True))
 
 
 def take_slot(cores):
