@@ -8,11 +8,22 @@ XMN isolated tap vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 XMP isolated tap vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ drives the timed rising edge onto the bus, wide for Vt matching
 Cwire_isolated isolated vss 0.2f $ 2 um of met1 at 0.1 fF/um
 
+* Drive the pass gates
+* The timed edge kicks each pass gate's line through its channel. Every slice therefore
+* holds its own gates from one like pair of inverters, so that no tap's delay depends on
+* the decoder gate that drives its select (note on the mux select drive).
+XMgate_n gate select_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the pass nfet off, untimed
+XMgate_p gate select_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds the pass nfet on against the kick
+XMgate_n_n gate_n select vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds the pass pfet on against the kick, 36 mV at tt
+XMgate_n_p gate_n select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the pass pfet off, untimed
+Cwire_gate gate vss 0.3f $ 3 um of met1 at 0.1 fF/um
+Cwire_gate_n gate_n vss 0.3f $ 3 um of met1 at 0.1 fF/um
+
 * Pass it to the bus
 * The pfet carries the rising edge once the isolated node is high. A wider nfet added
 * more bus junction than drive.
-XMpass_n bus select isolated vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ starts the rising edge and passes the falling one
-XMpass_p bus select_n isolated vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ carries the timed rising edge, wide for Vt matching
+XMpass_n bus gate isolated vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ starts the rising edge and passes the falling one
+XMpass_p bus gate_n isolated vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ carries the timed rising edge, wide for Vt matching
 .ends mux_slice
 
 * Restoring stage
