@@ -20,9 +20,10 @@ were rejected.
 The timing benches run at `reltol=1e-3 trtol=1`. On the same slice this needed 3,016
 iterations instead of 7,258 and moved the code-0 delay by 5.5 ps (0.3 %), which is common to
 every code to within the figures' needs; the tightening run that shows this is recorded in
-the README. The code sweeps run the decoder's logic in Icarus through `d_cosim` with
-500 ohm source resistors on its outputs, which takes its 806 MOSFETs out of the 80-period
-sweeps. The interpolator bench keeps a 10 ps step limit, because at 50 ps the solver's own
+the README. The code sweeps then ran the decoder's logic in Icarus through `d_cosim` with
+500 ohm source resistors on its outputs, which took its 806 MOSFETs out of the 80-period
+sweeps. They now run a copy of the decoder's select gates alone, at about the same cost (note
+on the mux select drive). The interpolator bench keeps a 10 ps step limit, because at 50 ps the solver's own
 scatter moved the DNL by up to 0.1 LSB.
 
 ## Solver trials for the CI time
