@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import spice_netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "logic" / "decoder.spice"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -170,6 +172,8 @@ class Decoder:
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.name, self.ports, instances = read_netlist(netlist)
         self.cells = read_cells(liberty or Path(pdk) / LIBERTY, spice or Path(pdk) / KIT_SPICE, {cell for _, _, cell in instances})
+
+        # Name each instance's nodes by pin
         self.instances = []
         for name, nodes, cell in instances:
             order, outputs, register = self.cells[cell]
@@ -177,6 +181,8 @@ class Decoder:
                 raise StageError(f"{name} has {len(nodes)} nodes where {cell} has {len(order)} pins")
             pins = dict(zip(order, nodes))
             self.instances.append((name, cell, pins, {pins[pin] for pin in outputs}))
+
+        # Find the one driver of every node and of every select
         self.driver = {}
         for instance in self.instances:
             for node in instance[3]:
@@ -228,6 +234,8 @@ def stage(decoder):
     output left open.
     """
     selects = set(decoder.selects)
+
+    # Copy the gates that drive or read a select
     kept = [instance for instance in decoder.instances
             if instance[3] & selects or selects & (set(instance[2].values()) - instance[3])]
     inputs, lines = set(), []
@@ -244,21 +252,12 @@ def stage(decoder):
                 inputs.add(node)
                 nodes.append(LEVEL + node)
         lines.append(" ".join([name] + nodes + [cell]))
+
+    # Wrap them as a subcircuit
     ports = [LEVEL + node for node in sorted(inputs)] + decoder.selects + ["vdd", "vss"]
-    header = wrap([".subckt", "decoder_stage"] + ports)
+    header = "\n".join(spice_netlist.wrap([".subckt", "decoder_stage"] + ports))
     text = "\n".join(["* Decoder select gates, written by tools/decoder_stage.py from the decoder's gate netlist", header, *lines, ".ends decoder_stage", ""])
     return text, sorted(inputs)
-
-
-def wrap(fields, limit=80):
-    """SPICE lines of the fields, continued with + past the limit."""
-    lines = [fields[0]]
-    for field in fields[1:]:
-        if len(lines[-1]) + 1 + len(field) > limit:
-            lines.append("+ " + field)
-        else:
-            lines[-1] += " " + field
-    return "\n".join(lines)
 
 
 class Stage:
@@ -275,7 +274,7 @@ class Stage:
 
     def instance(self):
         """The instance line of the subcircuit on the bench's own nodes, with ground for vss."""
-        return wrap(["Xstage"] + [LEVEL + node for node in self.inputs] + self.decoder.selects + ["vdd", "0", "decoder_stage"])
+        return "\n".join(spice_netlist.wrap(["Xstage"] + [LEVEL + node for node in self.inputs] + self.decoder.selects + ["vdd", "0", "decoder_stage"]))
 
 
 def main(arguments):
