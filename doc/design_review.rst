@@ -25,14 +25,14 @@ and pending findings stand on the pending list.
        boundary, so the boundary step reverses at tt for an offset over 2.5 ps.
      - monotonicity, DNL
      - Even taps on a, odd taps on b; pair j takes the late route when j < f.
-     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI, and the ``model`` bench, whose tap errors are each tap's own route; ``interp_dnl`` is met on the extracted core (0.29 to 0.499 LSB, after the mirrored channels of F9) and ``tap_inl`` is open at 3.31 LSB
+     - ``interp`` (an even and an odd interval with the step into the next) and ``tap_inl`` (each tap on its own route), both in CI, and the ``model`` bench, whose tap errors are each tap's own route; ``interp_dnl`` is met on the extracted core (0.30 to 0.48 LSB, after the mirrored channels of F9) and ``tap_inl`` is open at 2.54 LSB
    * - R2
      - A shared mirror gate line lets the early ramp's start kick the late ramp's bias.
      - DNL
      - Each slope control has its own decoupled bias line. Both lines take their level from one
        shared reference, and each meets it only while its slope control is idle, so a ramp's
        draw stays on its own line.
-     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp`` (note on the line kick), where the late ramp moves the early edge by 0.005 ps at tt and 0.020 ps at ff_hot on the schematic; open, because the drawn core couples each slope input to the other control's bias line through wiring (19.5 fF, note on the bias-line coupling) and ``interp_dnl`` reads 2.4 to 2.8 LSB on the extraction
+     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp`` (note on the line kick), where the late ramp moves the early edge by 0.005 ps at tt and 0.020 ps at ff_hot on the schematic, and ``interp_dnl`` reads 0.30 to 0.48 LSB on the present extraction, whose first drawing had coupled each slope input to the other control's bias line (note on the bias-line coupling); covered
    * - R3
      - The starved inverter's inner node dumps charge on the output as the ramp starts.
      - DNL, hidden from the rise ratio
@@ -64,7 +64,7 @@ and pending findings stand on the pending list.
      - Tap routes of different length give 2 to 6 LSB of systematic tap INL.
      - tap INL, model match
      - Every selectable route carries the same TGs and wire through matched stubs.
-     - ``tap_inl`` in CI, unmet at 3.31 LSB on the redesigned tap path and on the pending list (F4), and ``model_match`` in CI, where the model takes each tap's arrival and mux path from its own block runs; ``model_match`` is open at 1.16 LSB at ff_hot (note on the model match at ff_hot)
+     - ``tap_inl`` in CI, unmet at 2.54 LSB on the redesigned tap path and on the pending list (F4), and ``model_match`` in CI, where the model takes each tap's arrival and mux path from its own block runs; ``model_match`` is open at 1.27 LSB at ff_hot (note on the model match at ff_hot)
    * - R9
      - The coarse step at ss_cold left out the tap buffer and its wire, 80 to 91 ps
        against 70.
@@ -75,13 +75,13 @@ and pending findings stand on the pending list.
      - The mismatch budget ignored the kit's small-device penalty.
      - tap INL, model INL
      - Line and tap-path nfets of at least 0.84 um, budgets from the kit's expressions.
-     - ``tap_inl`` with 10 samples in CI, open at 3.31 LSB (F4), and ``model_inl`` with 3 samples at every corner in CI
+     - ``tap_inl`` with 10 samples in CI, open at 2.54 LSB (F4), and ``model_inl`` with 3 samples at every corner in CI, open at 3.46 LSB at ss_cold
    * - D1
      - With 35 % reference duty, code 255 in the wide range at ss_cold rises after
        ``ref`` has fallen, and with 65 % the decoder has no time left for the TGs.
      - lost output edge
      - The reference duty is stated as 45 to 55 %. The project holds code 255 in the wide range under 4.0 ns and the decoder's outputs within 3.0 ns of the falling reference edge.
-     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.75 ns at ss_cold), ``slack_setup`` (the routed decoder from the stock flow) and ``wide_full_scale`` in CI; ``slack_setup`` is open at -0.19 ns at the slow corner (note on the decoder setup slack); ``function_duty`` is met (no error at 45 or 55 %), and ``wide_full_scale`` is open, as code 255 wide takes 4.53 ns at ss_cold on the extracted core
+     - the project's rows ``function_duty`` (``duty`` bench at 45 and 55 % duty at ss_cold), ``decoder_settle`` (2.75 ns at ss_cold), ``slack_setup`` (the routed decoder from the stock flow) and ``wide_full_scale`` in CI; ``slack_setup`` is open at -0.19 ns at the slow corner (note on the decoder setup slack); ``function_duty`` is met (no error at 45 or 55 %), and ``wide_full_scale`` is open, as code 255 wide takes 4.52 ns at ss_cold on the extracted core
    * - D2
      - The first edge after a wide-to-fine change lands late while the bias line
        recovers from the fingers' gates being switched.
@@ -94,14 +94,14 @@ and pending findings stand on the pending list.
        a 10.6 ps offset sigma and 11.9 LSB of tap INL.
      - tap INL
      - Long sources and reference units sized with the kit's mismatch expressions.
-     - ``benches/blocks/slope_match.sp`` over seeds 1 to 10 at tt (slope controls and cells 1.13 ps sigma, note on the mirror mismatch; 0.39 ps at seed 4 with the present fingers) and ``tap_inl`` with 10 samples in CI, which stays open at 3.31 LSB through the tap path (F4)
+     - ``benches/blocks/slope_match.sp`` over seeds 1 to 10 at tt (slope controls and cells 1.13 ps sigma, note on the mirror mismatch; 0.39 ps at seed 4 with the present fingers) and ``tap_inl`` with 10 samples in CI, which stays open at 2.54 LSB through the tap path (F4)
    * - F2
      - One ramp's start slows the other through the transmission gates that join their
        bias lines, 3.9 to 4.4 ps at ff_hot, and ``interp_dnl`` reads 0.78 LSB there.
      - DNL
      - No low-impedance join between the lines, and no net charge drawn from a line at the
        start of a ramp.
-     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp``, also run on the extracted core; met on the schematic (0.14, 0.07 and 0.33 LSB), and 0.29, 0.31 and 0.499 LSB on the present extracted core, whose first drawing had brought the kick back through its wiring (2.77, 2.43 and 2.82 LSB, note on the bias-line coupling); met, with no margin at ff_hot
+     - ``interp`` at every corner in CI and ``benches/blocks/slope_kick.sp``, also run on the extracted core; met on the schematic (0.14, 0.07 and 0.33 LSB), and 0.34, 0.30 and 0.48 LSB on the present extracted core, whose first drawing had brought the kick back through its wiring (2.77, 2.43 and 2.82 LSB, note on the bias-line coupling); met, with 0.02 LSB to spare at ff_hot
    * - F3
      - Edges depend on the code history by up to 1.6 LSB, and the range-change check
        compares with the very next period only.
@@ -115,12 +115,12 @@ and pending findings stand on the pending list.
      - tap INL
      - A tap path whose every stage sees a fast edge, each timed device sized from the
        kit's mismatch expressions (a 5.04 um restoring nfet per route, wide pass pfets).
-     - ``benches/blocks/tap_offset.sp`` over seeds 1 to 10 (note on the tap path offset: route offset sigma from 13.4 to 1.9 ps, per-tap scatter from 4.6 to 1.6 ps rms) and ``tap_inl`` in CI, 1.42 to 3.31 LSB against 3.3 to 12.0 on the first cut; open, on the pending list
+     - ``benches/blocks/tap_offset.sp`` over seeds 1 to 10 (note on the tap path offset: route offset sigma from 13.4 to 1.9 ps, per-tap scatter from 4.6 to 1.6 ps rms) and ``tap_inl`` in CI, 1.18 to 2.54 LSB against 3.3 to 12.0 on the first cut; open, on the pending list
    * - F5
      - CI takes 79 minutes.
      - CI time
      - KLU, the code sweeps split into runs side by side, and faults on short rows.
-     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt); open, as the clean-clone runs took 64 to 93 minutes against a budget of 80
+     - the CI run's own time in the README (KLU, three-part sweeps, fault rows at tt); open, as the clean-clone runs took 57 to 93 minutes against a budget of 80
    * - F6
      - The planted faults re-run long benches, and the pair-enable fault cannot be caught
        while ``interp_dnl`` misses.
@@ -152,20 +152,20 @@ and pending findings stand on the pending list.
      - DNL
      - The core bench's code-16 period as in the macro, and the idle route's effect found
        at its cause.
-     - pending; ``core_dnl`` still keeps the other input early, and ``interp_dnl`` is met at 0.499 LSB at ff_hot with no margin; a copy of the core bench with the idle input two steps later moved the boundary step by 0.04 to 0.21 ps, within the bench's own scatter, and did not show the -0.55 LSB of ``interp`` at ff_hot (note on the core's route offset)
+     - pending; ``core_dnl`` still keeps the other input early, and ``interp_dnl`` is met at 0.48 LSB at ff_hot; a copy of the core bench with the idle input two steps later moved the boundary step by 0.04 to 0.21 ps, within the bench's own scatter, and did not show the -0.55 LSB of ``interp`` at ff_hot (note on the core's route offset)
    * - F11
      - Code 255 wide rises 3 ps before the reference falls at ss_cold and 45 % duty, and the
        lead-in is longer than any row needs.
      - lost output edge
      - The fewest lead-in elements that hold e1 - e0 within 0.25 LSB, a faster path from
        the chain to ``out``.
-     - pending; ``wide_full_scale`` (4.53 ns at ss_cold, open) and ``function_duty`` in CI; the note on power and delay by block splits code 255 wide at ss_cold by stage (0.74 ns in the lead-in), and the note on the lead-in gives 8 elements as the fewest that hold every step within 0.25 LSB; the line is not shortened yet
+     - pending; ``wide_full_scale`` (4.52 ns at ss_cold, open) and ``function_duty`` in CI; the note on power and delay by block splits code 255 wide at ss_cold by stage (0.74 ns in the lead-in), and the note on the lead-in gives 8 elements as the fewest that hold every step within 0.25 LSB; the line is not shortened yet
    * - F12
      - Power reads 2.10 mW against 1.8 in the fine range, with no measured budget, and a
        wide-range copy read 2.11 mW.
      - power
      - A block-by-block power run in both ranges, and cuts where no edge is timed.
-     - pending; ``power`` now runs 16 codes in each range and reads 2.06 mW in the larger, open; the note on power and delay by block gives 2.105 mW (fine) and 2.109 mW (wide) at tt split by block, with the extracted core 0.23 mW over its schematic
+     - pending; ``power`` now runs 16 codes in each range and reads 2.07 mW in the larger, open; the note on power and delay by block gives 2.105 mW (fine) and 2.109 mW (wide) at tt split by block, with the extracted core 0.23 mW over its schematic
    * - F13
      - The tap INL misses at 3.97 LSB, mostly through the offset between the routes
        (+2.84 ps on average on the extraction).
@@ -177,3 +177,9 @@ and pending findings stand on the pending list.
      - CI time
      - A CPU budget per bench, the shorter line (F11), no warm-up longer than needed.
      - open; the CI run's own time in the README, and ``ci_time`` on the pending list
+   * - F15
+     - The decoder's gates hold the mux pass gates unequally against the tap edge's kick,
+       bending the taps.
+     - INL
+     - Each slice holds its pass gates from its own inverters.
+     - ``macro_inl`` (open); ``tap_inl``, sweeps and model runs through copied select gates

@@ -25,38 +25,43 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this project
-(2026-12-22, commit ba98a2f), which ran `signoff run` on both configurations. The
+(2026-12-23, commit 1121d6f), which ran `signoff run` on both configurations. The
 transistor figures are ngspice runs in which the core (slope controls, mirror and
 interpolator) is simulated from the capacitance-only extraction of its drawing, and the rest
-of the macro is the schematic with junction areas and estimated wire loads. The model's
-figures come from the timed model with parameters from block runs of the same netlists, the
-logic figures from Icarus, and the decoder's timing from the stock OpenROAD flow on its
-routed layout. Rows marked open stand on the pending list, `signoff/pending`. The commits
-after that run add design notes and these documents, and change no circuit and no bench
-that CI runs.
+of the macro is the schematic with junction areas and estimated wire loads. The benches that
+bypass the decoder (the code sweeps, `tap_inl` and the model's line and mux runs) drive the
+mux selects through a copy of the decoder's own select gates, and the pair enables and the
+range from sources through 500 ohm. The model's figures come from the timed model with
+parameters from block runs of the same netlists, the logic figures from Icarus, and the
+decoder's timing from the stock OpenROAD flow on its routed layout. Rows marked open stand
+on the pending list, `signoff/pending`. The commits after that run add design notes and
+these documents, bring the pending list's texts to that run and add its `model_inl` row, and
+make `tools/decoder_stage.py` use the netlist writer's line wrapping, with the same output to
+the byte. They change no circuit and no bench that CI runs.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Coarse step, fine range, largest of 15 (ps) | at most 70 | 44.4 | 62.9 | 35.9 | transistors | `codes_fine` | met |
+| Coarse step, fine range, largest of 15 (ps) | at most 70 | 44.9 | 61.8 | 35.7 | transistors | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | transistors | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | transistors | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.29 | 0.31 | 0.499 | transistors | `interp` | met |
-| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.47 | 4.00 | 8.79 | transistors | `interp` | met |
-| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 3.31 | | | transistors | `tap_inl` | open |
-| Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.41 | 2.94 | 2.23 | model | `model` | met |
-| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.73 | 0.55 | 1.16 | model and transistors | `codes_fine` | open |
-| Wide span over fine span | 1.92 to 2.08 | 2.009 | 2.008 | 2.010 | transistors | `function` | met |
-| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.94 | 3.80 | 1.27 | transistors | `supply_step` | met |
-| Power at 100 MHz over 16 codes, larger of the two ranges (mW) | at most 1.8 | 2.06 | | | transistors | `power` | open |
+| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.34 | 0.30 | 0.48 | transistors | `interp` | met |
+| Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.47 | 4.00 | 8.76 | transistors | `interp` | met |
+| Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 2.54 | | | transistors | `tap_inl` | open |
+| Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.85 | 3.46 | 2.52 | model | `model` | open |
+| Whole macro, INL at codes 16 k and 255, worst of 2 mismatch samples (LSB) | at most 3 | 3.38 | | | transistors, decoder as transistors | `macro_inl` | open |
+| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.92 | 0.59 | 1.27 | model and transistors | `codes_fine` | open |
+| Wide span over fine span | 1.92 to 2.08 | 2.008 | 2.009 | 2.010 | transistors | `function` | met |
+| Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.93 | 3.47 | 1.21 | transistors | `supply_step` | met |
+| Power at 100 MHz over 16 codes, larger of the two ranges (mW) | at most 1.8 | 2.07 | | | transistors | `power` | open |
 | Periods with a missing, extra or misplaced edge | 0 | 0 | 0 | 0 | transistors | `function` | met |
 | Same at 45 and 55 % reference duty | 0 | | 0 and 0 | | transistors | `duty` | met |
-| Code 255 delay, wide range (ns) | at most 4.0 | 3.19 | 4.53 | 2.57 | transistors | `function` | open |
+| Code 255 delay, wide range (ns) | at most 4.0 | 3.19 | 4.52 | 2.57 | transistors | `function` | open |
 | Decoder outputs settled after the falling edge (ns) | at most 3.0 | 1.53 | 2.75 | 1.22 | decoder gates as transistors | `decoder` | met |
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | decoder gates as transistors | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | transistors | `core_path` | met |
-| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.43 | | | transistors | `core_path` | met |
-| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.11 | 0.03 | 0.06 | transistors | `history` | met |
-| Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 0.87 | | | model | `model` | met |
+| Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.33 | | | transistors | `core_path` | met |
+| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.13 | 0.03 | 0.10 | transistors | `history` | met |
+| Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 0.92 | | | model | `model` | met |
 | Decoder testbench failures (count) | 0 | 0 | | | Icarus | `logic` | met |
 | Decoder outputs unknown after reset (count) | 0 | 0 | | | Icarus | `logic` | met |
 | Decoder setup slack, worse of slow and fast corner (ns) | at least 0 | -0.19 (slow) | | | routed layout, stock flow | `flow` | open |
@@ -67,23 +72,27 @@ that CI runs.
 
 The logic and flow rows have no transistor corner, and the table gives them under tt. The
 flow times the decoder at its own Liberty corners (ss_n40C_1v60 and ff_n40C_1v95) with a
-5 % derate. The limits from the duty row down to the history row, the model's nominal row
-and the drawn core's row are the project's own. The duty range, full-scale delay and decoder
-settling follow the case of the reference duty in the design review. The core-path rows and
-the nominal model row run at tt only and carry the planted circuit faults. The interpolated
-DNL meets its limit at ff_hot by 0.001 LSB, so it has no margin there.
+5 % derate. The limits from the duty row down to the history row, the whole macro's INL row,
+the model's nominal row and the drawn core's row are the project's own; the whole macro's
+INL row holds the transistors to the specification's 3 LSB for the model. The duty range,
+full-scale delay and decoder settling follow the case of the reference duty in the design
+review. The core-path rows and the nominal model row run at tt only and carry the planted
+circuit faults.
 
-Most of what is open comes from the tap path and the line. The drawn core parted the two
-routes through the wiring of the slope inputs beside the line-joining logic and through the
-bias stubs, by 4.7, 8.6 and 3.9 ps at tt, ss_cold and ff_hot. The logic rows' channels are
-now drawn as mirror images, which leaves 1.6, 2.6 and 1.4 ps (note on the core's route
-offset) and brought the DNL under its limit, the worst tap INL from 3.97 to 3.31 LSB and the
-power of the larger range from 2.13 to 2.06 mW (the same bench, by `signoff sim` before). The ten tap samples are split by stage in the note on the tap
-path offset. The power splits block by block in the note on power and delay by block, where
-the line takes 0.67 mW, and code 255 wide spends 0.74 ns of its time at ss_cold in the
-lead-in. The model meets its INL row but misses the transistors by 1.16 LSB at ff_hot (note
-on the model match at ff_hot), and the routed decoder misses its settling time by 0.19 ns
-at the slow corner (note on the decoder setup slack).
+Most of what is open comes from the tap path and the line. Each mux slice holds its pass
+gates from its own inverters, so no tap's delay depends on the decoder gate that drives its
+select (note on the mux select drive), and on nominal devices the whole macro reads 0.82 LSB
+of INL at codes 16 k and 255 (`signoff sim`). What is left of the tap INL is random, mostly
+an offset between the two routes from the restoring stage, the slope stage and the chain's
+last stage (note on the tap path offset), and the second sample of `macro_inl` misses
+through that offset. The model's 256-code INL misses at ss_cold on one of its three samples,
+and 10 of 20 samples at ss_cold miss it (`signoff sim`). The drawn core parts the routes by
+1.6, 2.6 and 1.4 ps at tt, ss_cold and ff_hot (note on the core's route offset). The power
+splits block by block in the note on power and delay by block, where the line takes
+0.67 mW, and code 255 wide spends 0.74 ns of its time at ss_cold in the lead-in. The model
+misses the transistors by 1.27 LSB at ff_hot (note on the model match at ff_hot), and the
+routed decoder misses its settling time by 0.19 ns at the slow corner (note on the decoder
+setup slack).
 
 ## Getting started
 
@@ -99,13 +108,13 @@ Run the whole circuit at the typical corner and print its delay against code:
     make run
 
 `make run` builds the decoder's gate netlist, the bench inputs and the drawn core, then
-runs the `function` bench at tt through `signoff sim`. The simulation takes about 25
+runs the `function` bench at tt through `signoff sim`. The simulation takes about 11
 minutes on one core. While it runs, a line `run: N min, still simulating` appears every
 minute. When it ends, the run prints what `signoff sim` printed (the bench's figures
 `errors` and `span_ratio` with the row verdicts), then one line for each measured
 period:
 
-    period  3 code  16 fine delay   1716.63 ps
+    period  3 code  16 fine delay   1715.47 ps
 
 which gives the index of the measured period, the code and range that the decoder held,
 and the delay from the rising `ref` edge to the rising `out` edge (this line is from the
@@ -143,7 +152,7 @@ in `doc/notes/`.
 | pre-skewed inverter | `circuit/psinv.spice` | `benches/blocks/line_steps.sp` | `line-element-step` |
 | delay line (line element, 11 lead-in, 32, 3 lead-out) | `circuit/line.spice` | `benches/blocks/line_steps.sp` | `line-element-step`, `line-lead-in` |
 | tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset` |
-| 17:2 mux (slice, restoring stage) | `circuit/mux.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `tap-mux-pass-pfet` |
+| 17:2 mux (slice with its gate drivers, restoring stage) | `circuit/mux.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp`, `mux_select_drive.sp` | `tap-path-offset`, `tap-mux-pass-pfet`, `mux-select-drive` |
 | buffer chain | `circuit/chain.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `slope-reset-after-wide-code` |
 | slope control | `circuit/slope.spice` | `benches/blocks/slope_match.sp` | `slope-cascode-bias`, `slope-mirror-mismatch`, `slope-finger-source` |
 | bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
@@ -153,7 +162,7 @@ in `doc/notes/`.
 | reference buffers | `circuit/refbuf.spice` | `benches/function.sp` | `slope-reset-after-wide-code` |
 | supply decoupling | `circuit/decap.spice` | `benches/supply_step.sp`, `benches/history.sp` | `bench-supply-step-landing`, `supply-ringing-history` |
 | top | `circuit/sumskew.spice` | `benches/function.sp`, `benches/blocks/power_budget*.sp`, `delay_stages.sp` | `bench-*`, `power-delay-budget` |
-| decoder | `logic/decoder.sv`, stock flow by `logic/flow.sh` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp`, `logic/decoder_tb.sv`, `logic/reset_tb.sv` | `decoder-*` |
+| decoder | `logic/decoder.sv`, stock flow by `logic/flow.sh`, select gates for the benches by `tools/decoder_stage.py` | `benches/decoder.sp`, `benches/blocks/decoder_cosim.sp`, `logic/decoder_tb.sv`, `logic/reset_tb.sv` | `decoder-*`, `mux-select-drive` |
 | timed model | `model/sumskew.sv`, parameters in `model/parameters/` | `tools/model.py` (the `model` bench), `model/sweep_tb.sv` | `model-*` |
 
 ## Timed model and decoder flow
@@ -211,7 +220,7 @@ long, and each slope output carries about 104 fF of wiring (note on the slope ou
 | `logic/` | the decoder in SystemVerilog, its Yosys script, its testbenches and its stock-flow script |
 | `model/` | the timed real-number model, its code-sweep testbench and its parameters at each corner |
 | `benches/` | the ngspice benches that `signoff` runs, and block benches under `blocks/` |
-| `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer |
+| `tools/` | bench inputs, delay measurement, the code-sweep command, the decoder's SPICE netlist writer and the copy of its select gates for the benches |
 | `tests/` | tests of the tools, planted faults under `faults/` |
 | `layout/` | the core's layout script and its picture script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -222,36 +231,36 @@ long, and each slope output carries about 104 fF of wiring (note on the slope ou
 Each run is one ngspice process on one core. `signoff run` holds as many runs as the
 machine has cores, and each code sweep runs its three parts and its model block runs side
 by side beside them, so the machine is oversubscribed while the sweeps run. The run named
-under Results took 64 minutes for the whole `.ci/run` on 8 cores (59 minutes for the
-specification check of the macro, 1.7 for its three planted faults, then 4 for the core's
-configuration). Earlier runs on nearly the same benches took 74 minutes (c7d58e1) and
-93 minutes (d57d6c7). Block runs outside CI shared the machine at low priority during
-these runs. The budget is 80 minutes, so `ci_time` stays on the pending list until the
-margin holds from run to run. The wall times below are from the run of ba98a2f, taken from
-the times of each run's files. They include the time that a run waited for a core, so the
-CPU time of a run is shorter. CPU time was not recorded for each run.
+under Results took 57 minutes for the whole `.ci/run` on 8 cores (51 minutes for the
+specification check of the macro, 1.8 for its three planted faults, then about 3.5 for the core's
+configuration), and about 375 CPU-minutes of ngspice. Earlier runs took 64 minutes (ba98a2f),
+74 minutes (c7d58e1) and 93 minutes (d57d6c7). The budget is 80 minutes, so `ci_time` stays
+on the pending list until the margin holds from run to run. The CPU times below were read
+every 5 s from each ngspice process of that run, so a run's figure can be up to 5 s short.
+The wall time of a run includes the time that it waited for a core.
 
-| Bench | Runs | Periods a run | Wall time a run (min) | Deck |
-|---|---|---|---|---|
-| `function` | 3 corners | 25, and 2 with no bias | 18 to 19 | whole macro, decoder as transistors |
-| `duty` | ss_cold at 45 and 55 % duty | 13 | 5 | whole macro, decoder as transistors |
-| `codes_fine` | 3 corners, 3 parts and the model's block runs each | 23, 27 and 34 | 22 to 31 a corner | whole macro, decoder in Icarus |
-| `codes_wide` | 3 corners, 3 parts each | 23, 27 and 34 | 18 to 24 a corner | whole macro, decoder in Icarus |
-| `interp` | 3 corners | 40 at a 10 ps step | 23 | start of the line, tap path and core |
-| `tap_inl` | 10 samples at tt | 21 | 6.5 to 13 | analog path, selects from sources |
-| `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.4 to 4.7 | line, mux and core, then the model in Icarus |
-| `supply_step` | 3 corners | 10 | 6 to 9.5 | whole macro, decoder as transistors |
-| `power` | tt | 36, 16 codes in each range | 15 | whole macro, decoder as transistors |
-| `core_path` | tt, and once for the planted fault | 21 | 2 | tap path and core from kit-buffered edges |
-| `history` | 3 corners | 24 at a 10 ps step | 3 | tap path and core from kit-buffered edges |
-| `decoder` | 3 corners | 19 | 1 to 1.5 | decoder as transistors |
-| `logic` | once | | under 0.1 | decoder and model in Icarus |
-| `flow` | once | | 1.5 | stock OpenROAD flow, two cores |
-| `core_dnl` | 3 corners | 22, twice | under 4 | extracted core from stand-in chains |
+| Bench | Runs | Periods a run | CPU a run (min) | CPU in all (min) | Wall time a run (min) | Deck |
+|---|---|---|---|---|---|---|
+| `codes_fine` | 3 corners, 3 parts and the model's 3 block runs each | 25, 29 and 36 | 6.4 to 11.2 a part, 0.3 to 0.7 a block run | 83 | 9 to 17 | analog path, mux selects from the decoder's select gates |
+| `codes_wide` | 3 corners, 3 parts each | 25, 29 and 36 | 6.9 to 10.5 | 77 | 10 to 16 | analog path, mux selects from the decoder's select gates |
+| `tap_inl` | 10 samples at tt | 21 | 5.5 to 6.4 | 58 | 6 to 9 | analog path, mux selects from the decoder's select gates |
+| `function` | 3 corners | 25, and 2 with no bias | 10.0 to 10.7 | 31 | 15 to 16 | whole macro, decoder as transistors |
+| `interp` | 3 corners | 40 at a 10 ps step | 9.6 to 10.2 | 30 | 15 to 16 | start of the line, tap path and core |
+| `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.5 to 2.3 a sample | 20 | 1.4 to 3.5 a sample | line, mux and core, then the model in Icarus |
+| `macro_inl` | 2 samples at tt | 22 | 6.7 to 7.2 | 14 | 7 | whole macro, decoder as transistors |
+| `power` | tt | 36, 16 codes in each range | 12.7 | 13 | 14 | whole macro, decoder as transistors |
+| `supply_step` | 3 corners | 10 | 3.8 to 4.2 | 12 | 6 to 7 | whole macro, decoder as transistors |
+| `duty` | ss_cold at 45 and 55 % duty | 13 | 4.5 to 5.0 | 10 | 5 | whole macro, decoder as transistors |
+| `history` | 3 corners | 24 at a 10 ps step | 2.7 to 3.5 | 9 | 3 | tap path and core from kit-buffered edges |
+| `core_dnl` | 3 corners | 22, twice | 2.7 to 3.0 | 9 | 3 | extracted core from stand-in chains |
+| `decoder` | 3 corners | 19 | 1.3 to 1.4 | 4 | 1.4 | decoder as transistors |
+| `core_path` | tt, and once for the planted fault | 21 | 1.6 to 2.1 | 4 | 2 | tap path and core from kit-buffered edges |
+| `logic` | once | | under 0.1 | under 0.1 | under 0.1 | decoder and model in Icarus |
+| `flow` | once | | 1.1 (OpenROAD) | 1.1 | 1.8 | stock OpenROAD flow, two cores |
 
-A period of the whole macro on the schematic core cost about 27 s of one core at tt with KLU, most of it in
-device evaluation (note on the whole-circuit cost), so the code sweeps and the ten tap
-samples set the length of the run. The extracted core was not timed on its own. Every run starts with a reset period and three
+The code sweeps and the ten tap samples set the length of the run. In that run a
+whole-macro period cost about 21 s of one core with the decoder as transistors, and a
+period of the analog path with the select gates about 18 s. Every run starts with a reset period and three
 warm-up periods at its first code, while the bias lines settle.
 
 The time step was tightened once at tt on the first cut, with `signoff sim` on copies of two

@@ -15,7 +15,9 @@ element output carries an identical tap buffer. In the fine range, tap `t(k)` is
 `k`; in the wide range it is element `2k`, so a coarse step is one element or two.
 
 For code `16 i + f` the multiplexer sends tap `t(i)` and tap `t(i+1)` to its two outputs.
-Even taps always travel on output a and odd taps on b. Each output drives a buffer chain
+Even taps always travel on output a and odd taps on b. Each multiplexer slice drives its
+own transmission gate from a pair of inverters, so the decoder's outputs carry only an
+inverter input and every tap sees the same gate drive. Each output drives a buffer chain
 and a slope control, which turns the edge into a linear ramp from a current mirrored from
 `ibias`. The phase interpolator has sixteen cell pairs on the two ramps. Pair `j` takes
 the later tap when `j < f` and the earlier one otherwise, so the summed edge lands `f`
@@ -53,7 +55,7 @@ run times at the slow and fast corners.
 
 ## Characteristics
 
-Every figure comes from the sign-off run of 2026-12-22 on a clean clone of commit ba98a2f
+Every figure comes from the sign-off run of 2026-12-23 on a clean clone of commit 1121d6f
 (`.ci/run`, which runs `signoff run` on `signoff/sumskew.toml` and
 `signoff/sumskew_core.toml`), unless its row says otherwise. The Kind column says what made
 it. Transistor figures are ngspice runs in which the core (slope controls, mirror and
@@ -65,28 +67,29 @@ and corner.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Kind |
 |---|---|---|---|---|---|---|
-| Coarse step, fine range (largest of 15) | code sweep | 44.4 | 62.9 | 35.9 | ps | transistors |
+| Coarse step, fine range (largest of 15) | code sweep | 44.9 | 61.8 | 35.7 | ps | transistors |
 | Fine LSB, fine range | span over 255 codes | 2.71 | 3.80 | 2.19 | ps | transistors |
 | Code 0 delay, fine / wide range | from `ref` to `out`, code sweeps | 1.67 / 1.80 | 2.41 / 2.57 | 1.33 / 1.45 | ns | transistors |
-| Code 255 delay, wide range | from `ref` to `out` | 3.19 | 4.53 | 2.57 | ns | transistors |
-| Span, codes 0 to 255, fine / wide | | 691 / 1388 | 970 / 1948 | 558 / 1122 | ps | transistors |
-| Wide span over fine span | | 2.009 | 2.008 | 2.010 | | transistors |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.29 | 0.31 | 0.50 | LSB | transistors |
-| Coarse-tap INL before trim | worst of 10 mismatch samples | 3.31 | | | LSB | transistors |
-| Endpoint INL before trim, 256 codes | worst of 3 mismatch samples, fine and wide range | 2.41 | 2.94 | 2.23 | LSB | model |
-| Endpoint INL before trim, 256 codes | nominal devices | 0.87 | | | LSB | model |
+| Code 255 delay, wide range | from `ref` to `out` | 3.19 | 4.52 | 2.57 | ns | transistors |
+| Span, codes 0 to 255, fine / wide | | 692 / 1389 | 969 / 1948 | 558 / 1122 | ps | transistors |
+| Wide span over fine span | | 2.008 | 2.009 | 2.010 | | transistors |
+| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.34 | 0.30 | 0.48 | LSB | transistors |
+| Coarse-tap INL before trim | worst of 10 mismatch samples | 2.54 | | | LSB | transistors |
+| Endpoint INL before trim, codes 16 k and 255 | whole macro with its decoder, worst of 2 mismatch samples | 3.38 | | | LSB | transistors |
+| Endpoint INL before trim, 256 codes | worst of 3 mismatch samples, fine and wide range | 2.85 | 3.46 | 2.52 | LSB | model |
+| Endpoint INL before trim, 256 codes | nominal devices | 0.92 | | | LSB | model |
 | Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | | transistors |
 | Periods with a missing, extra or misplaced edge | 45 and 55 % `ref` duty, codes 0 and 255 fine and 255 wide | | 0 and 0 | | | transistors |
-| Span sensitivity to supply, fine / wide | line run 20 mV up (`kv_per_volt` of the model's parameters) | -0.64 / -1.29 | -1.60 / -3.22 | -0.35 / -0.70 | ps/mV | block run, nominal devices |
-| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.94 | 3.80 | 1.27 | % | transistors |
-| Supply power, fine / wide range | 100 MHz, 16 codes of each range, decoder included | 2.06 / 2.06 | | | mW | transistors |
+| Span sensitivity to supply, fine / wide | line run 20 mV up (`kv_per_volt` of the model's parameters) | -0.64 / -1.29 | -1.59 / -3.19 | -0.35 / -0.70 | ps/mV | block run, nominal devices |
+| Span change under a 20 mV, 1 ns supply step | worse of rising and falling step | 1.93 | 3.47 | 1.21 | % | transistors |
+| Supply power, fine / wide range | 100 MHz, 16 codes of each range, decoder included | 2.06 / 2.07 | | | mW | transistors |
 | Decoder outputs settled after the falling `ref` edge | decoder gates mapped at tt | 1.53 | 2.75 | 1.22 | ns | transistors |
 | Decoder outputs settled after the falling `ref` edge, routed | stock flow, 5 % derate, slack against 3.0 ns | | -0.19 (ss_n40C_1v60) | | ns | routed layout |
-| Model against transistors | 64 codes of the fine range, referred to code 0 | 0.73 | 0.55 | 1.16 | LSB | model and transistors |
+| Model against transistors | 64 codes of the fine range, referred to code 0 | 0.92 | 0.59 | 1.27 | LSB | model and transistors |
 | Core area | drawn core, LVS figure | 16,535 | | | um2 | layout |
 
 The supply sensitivity comes from the line alone, in the model's parameter files (`make
-model-parameters` at cf50525, whose circuits are those of ba98a2f), and the model applies it
+model-parameters` at 626b811, whose circuits are those of 1121d6f), and the model applies it
 to the whole delay. The step row is the whole macro.
 
 ## Timed model
@@ -123,8 +126,8 @@ model with the decoder:
 | `tap_error_fine_ps`, `tap_error_wide_ps` | 17 each | each tap's delay to `out` beside the line's, on its own route |
 | `weight_fine_even`, `weight_fine_odd`, `weight_wide_even`, `weight_wide_odd` | 17 each | interpolation weight of fine codes 0 to 16 |
 
-Referred to code 0, the model's delays agree with the transistors' within 0.73, 0.55 and
-1.16 LSB at tt, ss_cold and ff_hot over the 64 sampled codes of the fine range
+Referred to code 0, the model's delays agree with the transistors' within 0.92, 0.59 and
+1.27 LSB at tt, ss_cold and ff_hot over the 64 sampled codes of the fine range
 (`codes_fine`, which characterises its own model at its corner). The model has no
 mismatch of its own. Its tap errors are those of the devices that its block runs draw, and
 the files in `model/parameters/` hold nominal devices.
@@ -157,21 +160,25 @@ folders of a sign-off run.
 
 ## Limitations
 
-- The interpolated DNL meets its 0.5 LSB limit at ff_hot by 0.001 LSB, so any change of
-  the core or the tap path must be checked against it there.
-- The supply power is 2.06 mW at tt in the larger range, over the 1.8 mW that the
+- The interpolated DNL meets its 0.5 LSB limit at ff_hot with 0.02 LSB to spare, so any
+  change of the core or the tap path must be checked against it there.
+- The supply power is 2.07 mW at tt in the larger range, over the 1.8 mW that the
   specification allows.
-- Code 255 in the wide range lands 4.53 ns after `ref` at ss_cold, over the project's own
+- Code 255 in the wide range lands 4.52 ns after `ref` at ss_cold, over the project's own
   limit of 4.0 ns. No edge was lost at 45 % duty in the `duty` run at ss_cold (the blanking
   gate sees `ref` through the reference buffers), but the margin left there was not
   measured.
 - The decoder, routed by the stock flow, settles 0.19 ns later than its 3.0 ns at the slow
   corner (ss_n40C_1v60 with a 5 % derate). The mapped gates simulated as transistors settle
   in 2.75 ns at ss_cold without the routed wiring.
-- The model follows the transistors within 0.73 LSB at tt and 0.55 LSB at ss_cold, but
-  misses them by up to 1.16 LSB at ff_hot, where its delays bow against the transistors'
+- The model follows the transistors within 0.92 LSB at tt and 0.59 LSB at ss_cold, but
+  misses them by up to 1.27 LSB at ff_hot, where its delays bow against the transistors'
   across the intervals.
-- The coarse-tap INL before trim is 1.4 to 3.3 LSB over ten mismatch samples, over the
-  2.5 LSB that the specification allows. The restoring stage, the slope control and the
-  chain's last stage of each route set most of the random offset between even and odd
+- The coarse-tap INL before trim is 1.2 to 2.5 LSB over ten mismatch samples, four of them
+  over the 2.5 LSB that the specification allows. The restoring stage, the slope control and
+  the chain's last stage of each route set most of the random offset between even and odd
   taps, and the pass gates, tap buffers and line most of the scatter between taps.
+- The whole macro reads 2.9 and 3.4 LSB of endpoint INL over codes 16 k and 255 in its two
+  mismatch samples at tt, and 0.82 LSB on nominal devices (`signoff sim`), against 3 LSB.
+  The model's 256-code INL reaches 3.46 LSB at ss_cold in one of three samples, and 10 of
+  20 samples at ss_cold exceed 3 LSB (`signoff sim` at 1121d6f).

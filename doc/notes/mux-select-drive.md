@@ -42,11 +42,18 @@ devices reads codes 64 and 192 at -0.37 and +0.19 LSB and 0.82 LSB of endpoint I
 176. `tap_inl` reads 1.18 to 2.54 LSB over its ten samples, against 1.16 to 3.39 LSB before
 the fix on the same bench, and `model_match` 0.92 LSB at tt against 1.40.
 
-The inverters change the order in which the devices draw their mismatch, so a seed gives
-another sample after the fix. Compare nominal runs, or the spread over the samples. The two
-`macro_inl` samples read 2.88 and 3.38 LSB after the fix. The second carries its odd taps
-1.3 LSB early on average, the random offset between the routes of the note on the tap path
-offset.
+The inverters and the copied select gates change the order in which the devices draw
+their mismatch, so a seed gives another sample after the fix. Compare nominal runs, or the
+spread over the samples. The two `macro_inl` samples read 2.88 and 3.38 LSB after the fix.
+The second carries its odd taps 1.3 LSB early on average, the random offset between the
+routes of the note on the tap path offset.
+
+The `model` row lost its margin the same way. Its three seeds read up to 2.94 LSB at
+ss_cold on db9c711 and up to 3.46 LSB in the clean-clone CI run of 1121d6f. Over 20 samples
+at ss_cold (`signoff sim` of the `model` bench), the model's INL read 1.83 to 4.82 LSB on
+db9c711 (mean 3.20, 11 samples over 3 LSB) and 1.86 to 4.71 LSB at 1121d6f (mean 3.00, 10
+over 3 LSB). The fix therefore leaves the spread as it was, and the three seeds met the row
+before by their draw alone.
 
 The pair enables still drive the interpolator cells' switches straight from the decoder's
 gates.
