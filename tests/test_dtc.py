@@ -84,6 +84,20 @@ def test_endpoint_inl_of_a_bowed_line():
     assert dtc.endpoint_inl_lsb(delays, 16) == pytest.approx([0.0, 8 * 16 / 40, 0.0])
 
 
+def test_code_inl_is_taken_against_the_line_through_the_end_codes():
+    delays = {0: 0.0, 64: 64.0 + 5.0, 128: 128.0, 255: 255.0}
+    inl = dtc.code_inl_lsb(delays, 0, 255)
+    assert inl[64] == pytest.approx(5.0) and inl[0] == 0 and inl[255] == pytest.approx(0)
+    delays = {0: 0.0, 64: 2 * 64.0 - 6.0, 255: 2 * 255.0}
+    assert dtc.code_inl_lsb(delays, 0, 255)[64] == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("delays", [{0: 0.0, 16: 16.0}, {0: 5.0, 16: 4.0, 255: 1.0}])
+def test_code_inl_without_rising_end_codes_fails(delays):
+    with pytest.raises(dtc.MeasureError):
+        dtc.code_inl_lsb(delays, 0, 255)
+
+
 # Waveform files
 
 def test_wrdata_columns_are_read(tmp_path):

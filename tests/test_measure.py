@@ -221,6 +221,54 @@ def test_early_tap_gives_negative_signed_inl(tmp_path, capsys):
     assert found["inl_lsb"] == pytest.approx(2.0, abs=0.02)
 
 
+# Whole-macro linearity
+
+def macro_inl_delays(moved=None, repeat=0.0):
+    """Delays of a straight macro over the linearity run, 2.5 ps an LSB, with codes moved by {code: LSB}."""
+    steps = [(0, FINE)] + sequence("macro_inl")
+    delays = [1e-9 + code * 2.5e-12 + (moved or {}).get(code, 0.0) * 2.5e-12 for code, _ in steps]
+    delays[-1] += repeat
+    return delays
+
+
+def run_macro_inl(tmp_path, capsys, delays):
+    time, ref, out = waves.run(delays)
+    waves.write(tmp_path / "macro_inl.txt", time, {"v(ref)": ref, "v(out)": out})
+    measure.main(["macro_inl", str(tmp_path), "--vdd", "1.8"])
+    return figures(capsys.readouterr().out)
+
+
+def test_macro_inl_of_a_straight_macro_is_zero_with_its_lsb(tmp_path, capsys):
+    found = run_macro_inl(tmp_path, capsys, macro_inl_delays(repeat=0.4e-12))
+    assert found["lsb_ps"] == pytest.approx(2.5, abs=0.005)
+    assert found["inl_lsb"] == pytest.approx(0.0, abs=0.02)
+    assert found["repeat_ps"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("moved, signed, code", [
+    ({64: -3.0, 192: 2.0}, -3.0, 64),
+    ({64: 2.0, 192: -3.0}, -3.0, 192),
+    ({64: 3.0, 192: -2.0}, 3.0, 64),
+])
+def test_macro_inl_takes_the_larger_code_error_with_its_sign(tmp_path, capsys, moved, signed, code):
+    found = run_macro_inl(tmp_path, capsys, macro_inl_delays(moved))
+    assert found["inl_signed_lsb"] == pytest.approx(signed, abs=0.02)
+    assert found["inl_lsb"] == pytest.approx(abs(signed), abs=0.02)
+    assert found["inl_worst_code"] == code
+
+
+def test_macro_inl_with_a_missing_edge_fails(tmp_path, capsys):
+    delays = macro_inl_delays()
+    delays[SKIPPED + 5] = None
+    with pytest.raises(SystemExit, match="single output edge"):
+        run_macro_inl(tmp_path, capsys, delays)
+
+
+def test_macro_inl_of_a_short_run_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit, match="reference periods"):
+        run_macro_inl(tmp_path, capsys, macro_inl_delays()[:10])
+
+
 # Interpolator
 
 def ramp_wave(starts, length, end, step=5e-12):
