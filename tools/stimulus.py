@@ -26,21 +26,12 @@ def sources(name, part=None):
     """Kit-buffered code, range and reset inputs of the macro for the named sequence."""
     steps = [(0, 0)] + sequence(name, part)
     periods = len(steps)
-    title = name if part is None else f"{name} part {part}"
-    lines = [f"* Inputs of the {title} bench, written by tools/stimulus.py", f".param periods={periods} warmup={WARMUP}"]
 
     # Add the wrap step, whose own period is not run
-    return "\n".join(lines + code_sources(steps + WRAP.get(name, []))) + "\n"
-
-
-def code_sources(steps):
-    """Kit-buffered code, range and reset lines for (code, range) steps, the first of them the reset period.
-
-    Each step's code changes after the rising reference edge of the period before it, so that the
-    decoder latches it on that period's falling edge.
-    """
+    steps += WRAP.get(name, [])
     times = [0.0] + [REF_START + (period - 1) * PERIOD + CODE_CHANGE for period in range(1, len(steps))]
-    lines = []
+    title = name if part is None else f"{name} part {part}"
+    lines = [f"* Inputs of the {title} bench, written by tools/stimulus.py", f".param periods={periods} warmup={WARMUP}"]
 
     # Drive each code bit and the range
     for bit in range(8):
@@ -55,7 +46,7 @@ def code_sources(steps):
     # The reset starts high so that an event-driven decoder also sees its falling edge.
     lines += ["Vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})",
               "Xreset_driver reset_source 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2"]
-    return lines
+    return "\n".join(lines) + "\n"
 
 
 def direct_sources(name, part=None, staged=False):
