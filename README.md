@@ -45,12 +45,12 @@ that CI runs, and a clean-clone run of c60ee81 gave the same figures.
 | Coarse step, fine range, largest of 15 (ps) | at most 70 | 44.9 | 61.8 | 35.7 | transistors | `codes_fine` | met |
 | Code steps that fall, fine range (count) | 0 | 0 | 0 | 0 | transistors | `codes_fine` | met |
 | Code steps that fall, wide range (count) | 0 | 0 | 0 | 0 | transistors | `codes_wide` | met |
-| Interpolated \|DNL\|, even and odd interval (LSB) | at most 0.5 (stretch 0.25) | 0.34 | 0.30 | 0.48 | transistors | `interp` | met |
+| Interpolated \|DNL\|, even and odd interval, start of the line with selects from sources (LSB) | at most 0.5 (stretch 0.25) | 0.34; 0.33 through the tap path (`core_path`) | 0.30 | 0.48 | transistors | `interp` | met |
 | Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.47 | 4.00 | 8.76 | transistors | `interp` | met |
 | Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 2.54 | | | transistors | `tap_inl` | open |
 | Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.85 | 3.46 | 2.52 | model | `model` | open |
 | Whole macro, INL at codes 16 k and 255, worst of 2 mismatch samples (LSB) | at most 3 | 3.38 | | | transistors, decoder as transistors | `macro_inl` | open |
-| Model against transistors, 64 codes referred to code 0 (LSB) | at most 1 | 0.92 | 0.59 | 1.27 | model and transistors | `codes_fine` | open |
+| Model against code sweeps with the decoder's select gates and other decoder outputs from sources, 64 codes referred to code 0 (LSB) | at most 1 | 0.92 | 0.59 | 1.27 | model and transistors | `codes_fine` | open |
 | Wide span over fine span | 1.92 to 2.08 | 2.008 | 2.009 | 2.010 | transistors | `function` | met |
 | Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.93 | 3.47 | 1.21 | transistors | `supply_step` | met |
 | Power at 100 MHz over 16 codes, larger of the two ranges (mW) | at most 1.8 | 2.07 | | | transistors | `power` | open |
@@ -91,7 +91,7 @@ and 10 of 20 samples at ss_cold miss it (`signoff sim`). The drawn core parts th
 1.6, 2.6 and 1.4 ps at tt, ss_cold and ff_hot (note on the core's route offset). The power
 splits block by block in the note on power and delay by block, where the line takes
 0.67 mW, and code 255 wide spends 0.74 ns of its time at ss_cold in the lead-in. The model
-misses the transistors by 1.27 LSB at ff_hot (note on the model match at ff_hot), and the
+misses the code sweeps by 1.27 LSB at ff_hot (note on the model match at ff_hot), and the
 routed decoder misses its settling time by 0.19 ns at the slow corner (note on the decoder
 setup slack).
 
@@ -139,7 +139,7 @@ the same, then `signoff run` on every configuration in `signoff/`, and prints
 | `code[7:0]` | input | delay code, `[7:4]` coarse, `[3:0]` fine, sampled on the falling `ref` edge |
 | `range` | input | 0 selects the fine range (one element a coarse step), 1 the wide range (two) |
 | `rst_n` | input | asynchronous decoder reset, active low, to code 0 in the fine range |
-| `ibias` | input | 20 uA bias current into the pin; with none, `out` stays low |
+| `ibias` | input | 20 uA bias current into the pin; with none, `out` stays low. After the supply or `ibias` comes up, `out` gives no edges until the slope controls' bias lines have charged, and its delays settle after that. No figure is given for this start-up time, so allow for it before using `out` |
 | `out` | output | rises a coded delay after `ref` rises, falls with `ref` |
 
 ## Blocks

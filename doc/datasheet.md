@@ -30,6 +30,10 @@ After `rst_n` is asserted the decoder holds code 0 in the fine range. `code` and
 may change from 0.3 to 2.5 ns after the rising `ref` edge, the window that the stock-flow
 run times at the slow and fast corners.
 
+After the supply or `ibias` comes up, `out` gives no edges until the slope controls' bias
+lines have charged, and its delays settle after that. The datasheet gives no figure for
+this start-up time, so allow for it before using `out`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -39,7 +43,7 @@ run times at the slow and fast corners.
 | `code[7:0]` | input | delay code, `[7:4]` coarse and `[3:0]` fine, sampled on the falling `ref` edge |
 | `range` | input | 0 for the fine range (one element a coarse step), 1 for the wide range (two) |
 | `rst_n` | input | asynchronous decoder reset, active low |
-| `ibias` | input | 20 uA into the pin; with no current `out` stays low |
+| `ibias` | input | 20 uA into the pin; with no current `out` stays low. After the supply or `ibias` comes up, `out` gives no edges until the slope controls' bias lines have charged, and its delays settle after that (see Operation) |
 | `out` | output | rises a coded delay after `ref` rises and falls with `ref` |
 
 ## Operating conditions
@@ -73,7 +77,7 @@ and corner.
 | Code 255 delay, wide range | from `ref` to `out` | 3.19 | 4.52 | 2.57 | ns | transistors |
 | Span, codes 0 to 255, fine / wide | | 692 / 1389 | 969 / 1948 | 558 / 1122 | ps | transistors |
 | Wide span over fine span | | 2.008 | 2.009 | 2.010 | | transistors |
-| Interpolated \|DNL\| before trim | codes 0 to 32 | 0.34 | 0.30 | 0.48 | LSB | transistors |
+| Interpolated \|DNL\| before trim | codes 0 to 32 from the start of the line, selects from sources (`interp`); codes 0 to 16 through the tap path from kit-buffered edges, tt only (`core_path`) | 0.34; 0.33 through the tap path (`core_path`) | 0.30 | 0.48 | LSB | transistors |
 | Coarse-tap INL before trim | worst of 10 mismatch samples | 2.54 | | | LSB | transistors |
 | Endpoint INL before trim, codes 16 k and 255 | whole macro with its decoder, worst of 2 mismatch samples | 3.38 | | | LSB | transistors |
 | Endpoint INL before trim, 256 codes | worst of 3 mismatch samples, fine and wide range | 2.85 | 3.46 | 2.52 | LSB | model |
@@ -85,7 +89,7 @@ and corner.
 | Supply power, fine / wide range | 100 MHz, 16 codes of each range, decoder included | 2.06 / 2.07 | | | mW | transistors |
 | Decoder outputs settled after the falling `ref` edge | decoder gates mapped at tt | 1.53 | 2.75 | 1.22 | ns | transistors |
 | Decoder outputs settled after the falling `ref` edge, routed | stock flow, 5 % derate, slack against 3.0 ns | | -0.19 (ss_n40C_1v60) | | ns | routed layout |
-| Model against transistors | 64 codes of the fine range, referred to code 0 | 0.92 | 0.59 | 1.27 | LSB | model and transistors |
+| Model against transistors | 64 codes of the fine range, referred to code 0, against code sweeps whose mux selects come from the decoder's select gates and whose pair enables and range come from sources | 0.92 | 0.59 | 1.27 | LSB | model and transistors |
 | Core area | drawn core, LVS figure | 16,535 | | | um2 | layout |
 
 The supply sensitivity comes from the line alone, in the model's parameter files (`make
@@ -127,10 +131,11 @@ model with the decoder:
 | `weight_fine_even`, `weight_fine_odd`, `weight_wide_even`, `weight_wide_odd` | 17 each | interpolation weight of fine codes 0 to 16 |
 
 Referred to code 0, the model's delays agree with the transistors' within 0.92, 0.59 and
-1.27 LSB at tt, ss_cold and ff_hot over the 64 sampled codes of the fine range
-(`codes_fine`, which characterises its own model at its corner). The model has no
-mismatch of its own. Its tap errors are those of the devices that its block runs draw, and
-the files in `model/parameters/` hold nominal devices.
+1.27 LSB at tt, ss_cold and ff_hot over the 64 sampled codes of the fine range, against code
+sweeps whose mux selects come from the decoder's select gates and whose pair enables and
+range come from sources (`codes_fine`, which characterises its own model at its corner).
+The model has no mismatch of its own. Its tap errors are those of the devices that its
+block runs draw, and the files in `model/parameters/` hold nominal devices.
 
 ## Curves
 
@@ -171,9 +176,13 @@ folders of a sign-off run.
 - The decoder, routed by the stock flow, settles 0.19 ns later than its 3.0 ns at the slow
   corner (ss_n40C_1v60 with a 5 % derate). The mapped gates simulated as transistors settle
   in 2.75 ns at ss_cold without the routed wiring.
-- The model follows the transistors within 0.92 LSB at tt and 0.59 LSB at ss_cold, but
-  misses them by up to 1.27 LSB at ff_hot, where its delays bow against the transistors'
-  across the intervals.
+- Against code sweeps whose mux selects come from the decoder's select gates and whose
+  pair enables and range come from sources, the model follows the transistors within
+  0.92 LSB at tt and 0.59 LSB at ss_cold, but misses them by up to 1.27 LSB at ff_hot, where
+  its delays bow against the transistors' across the intervals. Against the whole macro with
+  its decoder as transistors, the model was compared only at tt on nominal devices, at codes
+  16 k and 255, where it agrees within 0.97 LSB (the model on `model/parameters/tt.params`
+  against a `macro_inl` run by `signoff sim`, referred to code 0 as `codes_fine` does).
 - The coarse-tap INL before trim is 1.2 to 2.5 LSB over ten mismatch samples, four of them
   over the 2.5 LSB that the specification allows. The restoring stage, the slope control and
   the chain's last stage of each route set most of the random offset between even and odd
