@@ -36,6 +36,14 @@ def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if " = " in line)}
 
 
+def run_bench(name, folder, delays, capsys):
+    """The figures of a bench whose run file holds ref and out for the given delays."""
+    time, ref, out = waves.run(delays)
+    waves.write(folder / f"{name}.txt", time, {"v(ref)": ref, "v(out)": out})
+    measure.main([name, str(folder), "--vdd", "1.8"])
+    return figures(capsys.readouterr().out)
+
+
 def test_ideal_macro_has_no_errors_and_twice_the_span(tmp_path, capsys):
     write_function(tmp_path, function_delays())
     measure.main(["function", str(tmp_path), "--vdd", "1.8"])
@@ -231,15 +239,8 @@ def macro_inl_delays(moved=None, repeat=0.0):
     return delays
 
 
-def run_macro_inl(tmp_path, capsys, delays):
-    time, ref, out = waves.run(delays)
-    waves.write(tmp_path / "macro_inl.txt", time, {"v(ref)": ref, "v(out)": out})
-    measure.main(["macro_inl", str(tmp_path), "--vdd", "1.8"])
-    return figures(capsys.readouterr().out)
-
-
 def test_macro_inl_of_a_straight_macro_is_zero_with_its_lsb(tmp_path, capsys):
-    found = run_macro_inl(tmp_path, capsys, macro_inl_delays(repeat=0.4e-12))
+    found = run_bench("macro_inl", tmp_path, macro_inl_delays(repeat=0.4e-12), capsys)
     assert found["lsb_ps"] == pytest.approx(2.5, abs=0.005)
     assert found["inl_lsb"] == pytest.approx(0.0, abs=0.02)
     assert found["repeat_ps"] == pytest.approx(0.4, abs=0.02)
@@ -251,7 +252,7 @@ def test_macro_inl_of_a_straight_macro_is_zero_with_its_lsb(tmp_path, capsys):
     ({64: 3.0, 192: -2.0}, 3.0, 64),
 ])
 def test_macro_inl_takes_the_larger_code_error_with_its_sign(tmp_path, capsys, moved, signed, code):
-    found = run_macro_inl(tmp_path, capsys, macro_inl_delays(moved))
+    found = run_bench("macro_inl", tmp_path, macro_inl_delays(moved), capsys)
     assert found["inl_signed_lsb"] == pytest.approx(signed, abs=0.02)
     assert found["inl_lsb"] == pytest.approx(abs(signed), abs=0.02)
     assert found["inl_worst_code"] == code
@@ -261,12 +262,12 @@ def test_macro_inl_with_a_missing_edge_fails(tmp_path, capsys):
     delays = macro_inl_delays()
     delays[SKIPPED + 5] = None
     with pytest.raises(SystemExit, match="single output edge"):
-        run_macro_inl(tmp_path, capsys, delays)
+        run_bench("macro_inl", tmp_path, delays, capsys)
 
 
 def test_macro_inl_of_a_short_run_fails(tmp_path, capsys):
     with pytest.raises(SystemExit, match="reference periods"):
-        run_macro_inl(tmp_path, capsys, macro_inl_delays()[:10])
+        run_bench("macro_inl", tmp_path, macro_inl_delays()[:10], capsys)
 
 
 # Interpolator
@@ -330,15 +331,8 @@ def core_path_delays():
     return [1e-9 + code * 2.5e-12 for code, _ in steps]
 
 
-def run_core_path(folder, delays, capsys):
-    time, ref, out = waves.run(delays)
-    waves.write(folder / "core_path.txt", time, {"v(ref)": ref, "v(out)": out})
-    measure.main(["core_path", str(folder), "--vdd", "1.8"])
-    return figures(capsys.readouterr().out)
-
-
 def test_straight_core_path_has_no_error(tmp_path, capsys):
-    found = run_core_path(tmp_path, core_path_delays(), capsys)
+    found = run_bench("core_path", tmp_path, core_path_delays(), capsys)
     assert found["errors"] == 0
     assert found["dnl_lsb"] == pytest.approx(0.0, abs=0.01)
 
@@ -347,7 +341,7 @@ def test_straight_core_path_has_no_error(tmp_path, capsys):
 def test_core_path_dnl_of_a_moved_code(tmp_path, capsys, code, shift, dnl):
     delays = core_path_delays()
     delays[SKIPPED + code] += shift
-    found = run_core_path(tmp_path, delays, capsys)
+    found = run_bench("core_path", tmp_path, delays, capsys)
     assert found["errors"] == 0
     assert found["dnl_lsb"] == pytest.approx(dnl, abs=0.02)
 
@@ -356,7 +350,7 @@ def test_core_path_counts_a_falling_step_and_a_missing_edge(tmp_path, capsys):
     delays = core_path_delays()
     delays[SKIPPED + 6] -= 5e-12
     delays[SKIPPED + 12] = None
-    found = run_core_path(tmp_path, delays, capsys)
+    found = run_bench("core_path", tmp_path, delays, capsys)
     assert found["errors"] == 2
     assert "dnl_lsb" not in found
 
@@ -379,16 +373,9 @@ def history_delays(shifts=()):
     return delays
 
 
-def run_history(folder, delays, capsys):
-    time, ref, out = waves.run(delays)
-    waves.write(folder / "history.txt", time, {"v(ref)": ref, "v(out)": out})
-    measure.main(["history", str(folder), "--vdd", "1.8"])
-    return figures(capsys.readouterr().out)
-
-
 @pytest.mark.parametrize("shifts, signed", [([(8, 0.5), (4, -0.3)], 0.5), ([(4, -0.5), (8, 0.3)], -0.5)])
 def test_history_takes_the_largest_shift_of_either_sign(tmp_path, capsys, shifts, signed):
-    found = run_history(tmp_path, history_delays(shifts), capsys)
+    found = run_bench("history", tmp_path, history_delays(shifts), capsys)
     assert found["lsb_ps"] == pytest.approx(2.5, abs=0.01)
     assert found["shift_signed_lsb"] == pytest.approx(signed, abs=0.02)
     assert found["shift_lsb"] == pytest.approx(abs(signed), abs=0.02)
@@ -400,7 +387,7 @@ def test_history_reports_the_spread_of_settled_repeats(tmp_path, capsys):
     hold = len(measure.HISTORY) // len(measure.HISTORY_CODES)
     delays[SKIPPED + 1 * hold + hold - 1] += 0.3e-12
     delays[SKIPPED + 3 * hold + hold - 2] += 0.2e-12
-    found = run_history(tmp_path, delays, capsys)
+    found = run_bench("history", tmp_path, delays, capsys)
     assert found["repeat_spread_ps"] == pytest.approx(0.3, abs=0.03)
 
 
