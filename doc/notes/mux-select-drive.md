@@ -35,9 +35,10 @@ the pfet's gate and `sel_n` the one on the nfet's gate. The inverters' holding d
 1.68 um wide. The same bench then reads -0.02, -0.04 and -0.01 ps at tt, ss_cold and
 ff_hot, and -0.03, -0.04 and -0.01 ps at the crossings `ff_low` (ff, 1.62 V, 85 C),
 `ss_hot` (ss, 1.62 V, 85 C) and `ff_cold` (ff, 1.98 V, -40 C) of `tools/simulate`. The bench
-holds no passive device and no bias current, so the other crossings do not apply to it. The decoder's line rises by 6 to 9 mV, and the slice's own pfet gate line by 37, 21
-and 52 mV in every slice alike. Nothing of the decoder's function changed, and its outputs
-carry one inverter input where they carried a pass gate.
+holds no passive device and no bias current, so the other crossings do not apply to it.
+The decoder's line rises by 6 to 9 mV, and the slice's own pfet gate line by 37, 21 and
+52 mV at tt, ss_cold and ff_hot, in every slice alike. Nothing of the decoder's function
+changed, and its outputs carry one inverter input where they carried a pass gate.
 
 After the fix, with `signoff sim` at tt on the extracted core, the whole macro on nominal
 devices reads codes 64 and 192 at -0.37 and +0.19 LSB and 0.82 LSB of endpoint INL at code
