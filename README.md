@@ -38,7 +38,7 @@ on the pending list, `signoff/pending`. The commits after that run add design no
 documents and tests of the whole macro's INL figure, bring the pending list's texts to that
 run and add its `model_inl` row, and shorten `tools/decoder_stage.py` and
 `tools/stimulus.py` with the same output to the byte. They change no circuit and no bench
-that CI runs, and a clean-clone run of c60ee81 gave the same figures.
+that CI runs, and the clean-clone runs of c60ee81 and ea3a448 gave the same figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -234,9 +234,9 @@ machine has cores, and each code sweep runs its three parts and its model block 
 by side beside them, so the machine is oversubscribed while the sweeps run. The run named
 under Results took 57 minutes for the whole `.ci/run` on 8 cores (51 minutes for the
 specification check of the macro, 1.8 for its three planted faults, then about 3.5 for the core's
-configuration), and about 375 CPU-minutes of ngspice. The later run of c60ee81 took
-51 minutes, and earlier runs took 64 minutes (ba98a2f), 74 minutes (c7d58e1) and 93 minutes
-(d57d6c7). The budget is 80 minutes, so `ci_time` stays
+configuration), and about 375 CPU-minutes of ngspice. The later runs of c60ee81 and
+ea3a448 took 51 and 46 minutes, and earlier runs took 64 minutes (ba98a2f), 74 minutes
+(c7d58e1) and 93 minutes (d57d6c7). The budget is 80 minutes, so `ci_time` stays
 on the pending list until the margin holds from run to run. The CPU times below were read
 every 5 s from each ngspice process of that run, so a run's figure can be up to 5 s short.
 The wall time of a run includes the time that it waited for a core.
