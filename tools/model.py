@@ -11,7 +11,7 @@ import dtc
 import decks
 from decode import complement
 from sequences import FINE, PERIOD, REF_START, SELECT_CHANGE, WIDE
-from stimulus import SOURCE_OHMS, pwl, through_stage
+from stimulus import line_sources, through_stage
 
 ROOT = Path(__file__).resolve().parents[1]
 LINE_DECK = ROOT / "benches" / "model_line.sp"
@@ -87,11 +87,7 @@ def select_sources(levels, header, codes=None):
     stage = None
     if codes:
         levels, stage = through_stage(levels, codes)
-    times = [0.0] + [REF_START + period * PERIOD + SELECT_CHANGE for period in range(len(levels) - 1)]
-    lines = [header]
-    for line in levels[0]:
-        lines += [f"V{line} {line}_source 0 pwl({pwl([step[line] for step in levels], times)})",
-                  f"R{line} {line}_source {line} {SOURCE_OHMS}"]
+    lines = [header] + line_sources(levels)
     if stage:
         lines += ["* Select gates of the decoder", stage]
     return lines

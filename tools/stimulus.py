@@ -61,15 +61,20 @@ def direct_sources(name, part=None, staged=False):
     if staged:
         levels, stage = through_stage(levels, [(tap_code(k), FINE) if kind == "tap" else (kind, k) for kind, k in steps])
     steps_levels = [levels[0]] + levels
-    times = [0.0] + [REF_START + (period - 1) * PERIOD + SELECT_CHANGE for period in range(1, len(steps_levels))]
     title = name if part is None else f"{name} part {part}"
     lines = [f"* Select lines of the {title} bench, written by tools/stimulus.py", f".param periods={len(steps_levels)} warmup={WARMUP}"]
-    for line in levels[0]:
-        lines += [f"V{line} {line}_source 0 pwl({pwl([step[line] for step in steps_levels], times)})",
-                  f"R{line} {line}_source {line} {SOURCE_OHMS}"]
+    lines += line_sources(steps_levels)
     if staged:
         lines += ["* Select gates of the decoder", stage]
     return "\n".join(lines) + "\n"
+
+
+def line_sources(levels):
+    """PWL sources through their own impedance for lines that hold levels[k] from 1 ns after the falling reference edge before period k."""
+    times = [0.0] + [REF_START + period * PERIOD + SELECT_CHANGE for period in range(len(levels) - 1)]
+    return [text for line in levels[0]
+            for text in (f"V{line} {line}_source 0 pwl({pwl([step[line] for step in levels], times)})",
+                         f"R{line} {line}_source {line} {SOURCE_OHMS}")]
 
 
 def through_stage(levels, codes):

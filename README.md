@@ -36,8 +36,8 @@ parameters from block runs of the same netlists, the logic figures from Icarus, 
 decoder's timing from the stock OpenROAD flow on its routed layout. Rows marked open stand
 on the pending list, `signoff/pending`. The commits after that run add design notes, these
 documents and tests of the whole macro's INL figure, bring the pending list's texts to that
-run and add its `model_inl` row, and shorten `tools/decoder_stage.py` and
-`tools/stimulus.py` with the same output to the byte. They change no circuit and no bench
+run and add its `model_inl` row, and shorten `tools/decoder_stage.py`, `tools/stimulus.py`
+and `tools/model.py` with the same output to the byte. They change no circuit and no bench
 that CI runs, and the clean-clone runs of c60ee81 and ea3a448 gave the same figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
