@@ -67,24 +67,15 @@ def test_known_stage_copies_the_drivers_and_loads_the_selects():
     assert stage.instance().split()[-1] == "decoder_stage"
 
 
-def test_netlist_with_an_undriven_select_fails(tmp_path):
-    path = tmp_path / "open.spice"
-    path.write_text((CASES / "stage_known.spice").read_text().replace("X_3_", "*X_3_"))
-    with pytest.raises(StageError, match="no driver for the selects sel_a0"):
-        decoder_stage.Decoder(path)
-
-
-def test_netlist_with_an_unknown_cell_fails(tmp_path):
-    path = tmp_path / "unknown.spice"
-    path.write_text((CASES / "stage_known.spice").read_text().replace("nor2_1", "nor9_1"))
-    with pytest.raises(StageError, match="no Liberty cell sky130_fd_sc_hd__nor9_1"):
-        decoder_stage.Decoder(path)
-
-
-def test_netlist_without_its_end_fails(tmp_path):
-    path = tmp_path / "cut.spice"
-    path.write_text((CASES / "stage_known.spice").read_text().replace(".ends known", ""))
-    with pytest.raises(StageError, match="no .ends"):
+@pytest.mark.parametrize("old, new, message", [
+    ("X_3_", "*X_3_", "no driver for the selects sel_a0"),
+    ("nor2_1", "nor9_1", "no Liberty cell sky130_fd_sc_hd__nor9_1"),
+    (".ends known", "", "no .ends"),
+])
+def test_broken_netlist_fails(tmp_path, old, new, message):
+    path = tmp_path / "broken.spice"
+    path.write_text((CASES / "stage_known.spice").read_text().replace(old, new))
+    with pytest.raises(StageError, match=message):
         decoder_stage.Decoder(path)
 
 
