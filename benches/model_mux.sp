@@ -9,44 +9,25 @@ Lsupply supply_l vdd 0.5n
 Xdecap vdd 0 decap
 Vdriver vdrv 0 {vdd}
 
-* Tap edges from tap cells
-* A kit buffer stands in for each line node, and a tap cell like those of the tap select
-* drives the tap through its fine gate, so that each tap falls as steeply as in the macro.
+* Tap edges from kit buffers in place of the tap select
 * Every tap falls at once, and the selects of the period pick the pair that is timed.
-Xnode0 tap_source0 0 0 vdrv vdrv node0 sky130_fd_sc_hd__buf_1
-Xcell0 node0 t0 vdd 0 0 0 vdd vdd 0 tap
-Xnode1 tap_source1 0 0 vdrv vdrv node1 sky130_fd_sc_hd__buf_1
-Xcell1 node1 t1 vdd 0 0 0 vdd vdd 0 tap
-Xnode2 tap_source2 0 0 vdrv vdrv node2 sky130_fd_sc_hd__buf_1
-Xcell2 node2 t2 vdd 0 0 0 vdd vdd 0 tap
-Xnode3 tap_source3 0 0 vdrv vdrv node3 sky130_fd_sc_hd__buf_1
-Xcell3 node3 t3 vdd 0 0 0 vdd vdd 0 tap
-Xnode4 tap_source4 0 0 vdrv vdrv node4 sky130_fd_sc_hd__buf_1
-Xcell4 node4 t4 vdd 0 0 0 vdd vdd 0 tap
-Xnode5 tap_source5 0 0 vdrv vdrv node5 sky130_fd_sc_hd__buf_1
-Xcell5 node5 t5 vdd 0 0 0 vdd vdd 0 tap
-Xnode6 tap_source6 0 0 vdrv vdrv node6 sky130_fd_sc_hd__buf_1
-Xcell6 node6 t6 vdd 0 0 0 vdd vdd 0 tap
-Xnode7 tap_source7 0 0 vdrv vdrv node7 sky130_fd_sc_hd__buf_1
-Xcell7 node7 t7 vdd 0 0 0 vdd vdd 0 tap
-Xnode8 tap_source8 0 0 vdrv vdrv node8 sky130_fd_sc_hd__buf_1
-Xcell8 node8 t8 vdd 0 0 0 vdd vdd 0 tap
-Xnode9 tap_source9 0 0 vdrv vdrv node9 sky130_fd_sc_hd__buf_1
-Xcell9 node9 t9 vdd 0 0 0 vdd vdd 0 tap
-Xnode10 tap_source10 0 0 vdrv vdrv node10 sky130_fd_sc_hd__buf_1
-Xcell10 node10 t10 vdd 0 0 0 vdd vdd 0 tap
-Xnode11 tap_source11 0 0 vdrv vdrv node11 sky130_fd_sc_hd__buf_1
-Xcell11 node11 t11 vdd 0 0 0 vdd vdd 0 tap
-Xnode12 tap_source12 0 0 vdrv vdrv node12 sky130_fd_sc_hd__buf_1
-Xcell12 node12 t12 vdd 0 0 0 vdd vdd 0 tap
-Xnode13 tap_source13 0 0 vdrv vdrv node13 sky130_fd_sc_hd__buf_1
-Xcell13 node13 t13 vdd 0 0 0 vdd vdd 0 tap
-Xnode14 tap_source14 0 0 vdrv vdrv node14 sky130_fd_sc_hd__buf_1
-Xcell14 node14 t14 vdd 0 0 0 vdd vdd 0 tap
-Xnode15 tap_source15 0 0 vdrv vdrv node15 sky130_fd_sc_hd__buf_1
-Xcell15 node15 t15 vdd 0 0 0 vdd vdd 0 tap
-Xnode16 tap_source16 0 0 vdrv vdrv node16 sky130_fd_sc_hd__buf_1
-Xcell16 node16 t16 vdd 0 0 0 vdd vdd 0 tap
+Xtap0 tap_source0 0 0 vdrv vdrv t0 sky130_fd_sc_hd__buf_1
+Xtap1 tap_source1 0 0 vdrv vdrv t1 sky130_fd_sc_hd__buf_1
+Xtap2 tap_source2 0 0 vdrv vdrv t2 sky130_fd_sc_hd__buf_1
+Xtap3 tap_source3 0 0 vdrv vdrv t3 sky130_fd_sc_hd__buf_1
+Xtap4 tap_source4 0 0 vdrv vdrv t4 sky130_fd_sc_hd__buf_1
+Xtap5 tap_source5 0 0 vdrv vdrv t5 sky130_fd_sc_hd__buf_1
+Xtap6 tap_source6 0 0 vdrv vdrv t6 sky130_fd_sc_hd__buf_1
+Xtap7 tap_source7 0 0 vdrv vdrv t7 sky130_fd_sc_hd__buf_1
+Xtap8 tap_source8 0 0 vdrv vdrv t8 sky130_fd_sc_hd__buf_1
+Xtap9 tap_source9 0 0 vdrv vdrv t9 sky130_fd_sc_hd__buf_1
+Xtap10 tap_source10 0 0 vdrv vdrv t10 sky130_fd_sc_hd__buf_1
+Xtap11 tap_source11 0 0 vdrv vdrv t11 sky130_fd_sc_hd__buf_1
+Xtap12 tap_source12 0 0 vdrv vdrv t12 sky130_fd_sc_hd__buf_1
+Xtap13 tap_source13 0 0 vdrv vdrv t13 sky130_fd_sc_hd__buf_1
+Xtap14 tap_source14 0 0 vdrv vdrv t14 sky130_fd_sc_hd__buf_1
+Xtap15 tap_source15 0 0 vdrv vdrv t15 sky130_fd_sc_hd__buf_1
+Xtap16 tap_source16 0 0 vdrv vdrv t16 sky130_fd_sc_hd__buf_1
 
 * Mux and chains
 Xmux

@@ -4,8 +4,8 @@
 .subckt mux_slice tap bus select select_n vdd vss
 
 * Isolate the tap
-XMN isolated tap vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ untimed falling edge, pulls the bus down through the wide pass gate for the reset
-XMP isolated tap vdd vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ drives the timed rising edge onto the bus, four times the area of 5.04 um for half its Vt sigma
+XMN isolated tap vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ untimed falling edge, pulls the loaded bus down for the reset
+XMP isolated tap vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ drives the timed rising edge onto the bus, wide for Vt matching
 Cwire_isolated isolated vss 0.2f $ 2 um of met1 at 0.1 fF/um
 
 * Drive the pass gates
@@ -13,26 +13,25 @@ Cwire_isolated isolated vss 0.2f $ 2 um of met1 at 0.1 fF/um
 * holds its own gates from one like pair of inverters, so that no tap's delay depends on
 * the decoder gate that drives its select (note on the mux select drive).
 XMgate_n gate select_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the pass nfet off, untimed
-XMgate_p gate select_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ holds the pass nfet on against the kick
-XMgate_n_n gate_n select vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ holds the pass pfet on against the kick of the wide pass gate
+XMgate_p gate select_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds the pass nfet on against the kick
+XMgate_n_n gate_n select vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds the pass pfet on against the kick, 36 mV at tt
 XMgate_n_p gate_n select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ turns the pass pfet off, untimed
 Cwire_gate gate vss 0.3f $ 3 um of met1 at 0.1 fF/um
 Cwire_gate_n gate_n vss 0.3f $ 3 um of met1 at 0.1 fF/um
 
 * Pass it to the bus
-* The pfet carries the rising edge once the isolated node is high. The isolating inverter
-* and the pass gate have four times their earlier area, because at ss_cold they set most
-* of the scatter between taps (note on the tap path mismatch).
-XMpass_n bus gate isolated vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starts the rising edge and passes the falling one, four times 1.26 um for its Vt
-XMpass_p bus gate_n isolated vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ carries the timed rising edge; it set most of the scatter between taps at ss_cold, so four times 5.04 um for half its Vt sigma
+* The pfet carries the rising edge once the isolated node is high. A wider nfet added
+* more bus junction than drive.
+XMpass_n bus gate isolated vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ starts the rising edge and passes the falling one
+XMpass_p bus gate_n isolated vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ carries the timed rising edge, wide for Vt matching
 .ends mux_slice
 
 * Restoring stage
 * The stage trips low on the rising bus, where the bus is steepest, and its wide nfet
 * keeps the threshold offset between the two routes small.
 .subckt restoring_stage in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ sets the threshold, one per route; four times 5.04 um for half its Vt sigma against the other route
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ a quarter of the nfet, keeps the threshold low and the reset edge quick
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ sets the threshold, one per route
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a quarter of the nfet, keeps the threshold low and the reset edge quick
 Cwire_out out vss 1f $ 10 um of met2 at 0.1 fF/um
 .ends restoring_stage
 
@@ -67,20 +66,19 @@ Xslice15 t15 bus_b sel_b7 sel_b_n7 vdd vss mux_slice
 
 * Pad b to nine gates
 * An off gate after t16 gives b the same nine gate junctions as a.
-XMpad_n bus_b vss vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux nfet
-XMpad_p bus_b vdd vss vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ matches a mux pfet
+XMpad_n bus_b vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMpad_p bus_b vdd vss vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
 
 * Close the row ends
-XMNleft vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux nfet
-XMPleft vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ matches a mux pfet
-XMNright vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux nfet
-XMPright vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ matches a mux pfet
+XMNleft vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMPleft vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
+XMNright vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches a mux nfet
+XMPright vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ matches a mux pfet
 
 * Load the buses
-* The gate row has 19 places at 10 um, each slice's wide devices folded in four fingers,
-* and the restoring buffers sit at its middle.
-Cwire_bus_a bus_a vss 19f $ 190 um of met2 at 0.1 fF/um
-Cwire_bus_b bus_b vss 19f $ 190 um of met2 at 0.1 fF/um
+* The gate row has 19 places at 6 um and the restoring buffers sit at its middle.
+Cwire_bus_a bus_a vss 11.4f $ 114 um of met2 at 0.1 fF/um
+Cwire_bus_b bus_b vss 11.4f $ 114 um of met2 at 0.1 fF/um
 
 * Restore the swing
 * The bus rises at the timed edge, so a and b fall and the chain's third inverter rises.

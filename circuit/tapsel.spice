@@ -2,7 +2,7 @@
 
 * Transmission gate
 .subckt tgate in out enable enable_n vdd vss
-XMN out enable in vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ passes the timed falling edge into the wide isolating inverter, four times 1.26 um for half its Vt sigma
+XMN out enable in vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ passes the timed falling edge, wide for Vt matching
 XMP out enable_n in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ completes the untimed rising edge in time for the reset
 .ends tgate
 
@@ -13,7 +13,7 @@ XMP out enable_n in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * Only the falling output edge is timed, so the nfet is the wide device. The rising edge
 * starts the slope controls' reset, which must end before the next reference edge after
 * code 255 wide, so the pfet keeps the first cut's width.
-XMN buffered in vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the timed falling edge, twice 1.68 um for its Vt; more gate would slow the line it loads
+XMN buffered in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the timed falling edge, wide for Vt matching
 XMP buffered in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ untimed rising edge, in time for the reset
 Cwire_drop in vss 0.3f $ 3 um of met1 at 0.1 fF/um
 

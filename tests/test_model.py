@@ -143,15 +143,6 @@ def test_line_mux_and_core_runs_cover_their_periods():
     assert model.core_levels(FINE, 1, 3)["pair_a2"] == 1 and model.core_levels(FINE, 0, 3)["pair_a2"] == 0
 
 
-def test_mux_run_line_nodes_rise_so_that_the_tap_cells_drive_falling_taps():
-    stimulus, steps = model.mux_stimulus()
-    source = next(line for line in stimulus.splitlines() if line.startswith("Vtap0 "))
-    start = model.REF_START + model.LINE_WARMUP * PERIOD
-    assert "pwl(0.0000n {0*vdd} " in source
-    assert f"{(start + model.TAP_FALL) * 1e9:.4f}n {{0*vdd}} {(start + model.TAP_FALL + model.EDGE) * 1e9:.4f}n {{1*vdd}}" in source
-    assert f"{(start + model.TAP_RISE) * 1e9:.4f}n {{1*vdd}} {(start + model.TAP_RISE + model.EDGE) * 1e9:.4f}n {{0*vdd}}" in source
-
-
 def test_core_edges_put_the_late_route_a_step_after_the_early_one():
     stimulus, steps = model.core_stimulus([FINE], 1e-9, {FINE: STEP})
     lines = {line.split()[0]: line for line in stimulus.splitlines() if line.startswith("Vedge")}

@@ -113,15 +113,15 @@ def line_stimulus(ranges):
 
 
 def mux_stimulus():
-    """Selects of each pair of taps, and the line nodes before every tap cell rising at once in each period."""
+    """Selects of each pair of taps, and every tap edge falling at once in each period."""
     steps = [0] * LINE_WARMUP + list(range(9))
     levels = [mux_levels(m) for m in steps]
     lines = select_sources(levels, "* Selects and tap edges of the model's mux run, written by tools/model.py",
                            [(mux_code(m), FINE) for m in steps])
-    points = [(0.0, 0)]
+    points = [(0.0, 1)]
     for period in range(len(steps)):
         start = REF_START + period * PERIOD
-        points += [(start + TAP_FALL, 0), (start + TAP_FALL + EDGE, 1), (start + TAP_RISE, 1), (start + TAP_RISE + EDGE, 0)]
+        points += [(start + TAP_FALL, 1), (start + TAP_FALL + EDGE, 0), (start + TAP_RISE, 0), (start + TAP_RISE + EDGE, 1)]
     text = " ".join(f"{time * 1e9:.4f}n {{{level}*vdd}}" for time, level in points)
     lines += [f"Vtap{k} tap_source{k} 0 pwl({text})" for k in range(TAPS)]
     lines.append(f".param periods={len(steps)} period={PERIOD} ref_start={REF_START}")
