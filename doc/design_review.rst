@@ -171,7 +171,7 @@ and pending findings stand on the pending list.
        (+2.84 ps on average on the extraction).
      - tap INL
      - The drawing's offset removed (F9), and area where the splits by stage show it pays.
-     - open; ``tap_inl`` in CI is open, and the note on the tap path offset splits the ten samples by stage in the macro's own path (mean offset +2.84 ps from the slope stage and the chain's last stage, random offset mostly from the restoring stage, the slope stage and the chain's last stage, per-tap scatter from the pass stage, tap buffer and line, and 1 ps rms of scatter shared by every sample from supply ringing); no area has been moved yet
+     - open; ``tap_inl`` in CI is open, and the note on the tap path offset splits the ten samples by stage in the macro's own path (mean offset +2.84 ps from the slope stage and the chain's last stage, random offset mostly from the restoring stage, the slope stage and the chain's last stage, per-tap scatter from the pass stage, tap buffer and line, and 1 ps rms of scatter shared by every sample from supply ringing); three attempts with area (F16), none kept
    * - F14
      - CI takes 88 to 94 minutes before the model and the flow are added.
      - CI time
@@ -183,3 +183,9 @@ and pending findings stand on the pending list.
      - INL
      - Each slice holds its pass gates from its own inverters.
      - ``macro_inl`` (open); ``tap_inl``, sweeps and model runs through copied select gates
+   * - F16
+     - At ss_cold half the mismatch samples miss the 256-code INL through the pass stage
+       and isolating inverter.
+     - INL
+     - Area there, without slowing the line or ringing the supply.
+     - open; ``model_inl`` and ``macro_inl`` at ss_cold in CI; three attempts, none kept (note on the tap path mismatch)

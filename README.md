@@ -25,20 +25,23 @@ ref ─┬─ reference buffers ─ lead-in (11) ─ 32 pre-skewed elements ─ 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of this project
-(2026-12-23, commit 1121d6f), which ran `signoff run` on both configurations. The
-transistor figures are ngspice runs in which the core (slope controls, mirror and
-interpolator) is simulated from the capacitance-only extraction of its drawing, and the rest
-of the macro is the schematic with junction areas and estimated wire loads. The benches that
-bypass the decoder (the code sweeps, `tap_inl` and the model's line and mux runs) drive the
-mux selects through a copy of the decoder's own select gates, and the pair enables and the
-range from sources through 500 ohm. The model's figures come from the timed model with
-parameters from block runs of the same netlists, the logic figures from Icarus, and the
-decoder's timing from the stock OpenROAD flow on its routed layout. Rows marked open stand
-on the pending list, `signoff/pending`. The commits after that run add design notes, these
-documents and tests of the whole macro's INL figure, bring the pending list's texts to that
-run and add its `model_inl` row, and shorten `tools/decoder_stage.py`, `tools/stimulus.py`
-and `tools/model.py` with the same output to the byte. They change no circuit and no bench
-that CI runs, and the clean-clone runs of c60ee81 and ea3a448 gave the same figures.
+(2026-12-23, commit 1121d6f), which ran `signoff run` on both configurations. The transistor
+figures are ngspice runs in which the core (slope controls, mirror and interpolator) is
+simulated from the capacitance-only extraction of its drawing, and the rest of the macro is
+the schematic with junction areas and estimated wire loads. The benches that bypass the
+decoder (the code sweeps, `tap_inl` and the model's line and mux runs) drive the mux selects
+through a copy of the decoder's own select gates, and the pair enables and the range from
+sources through 500 ohm. The model's figures come from the timed model with parameters from
+block runs of the same netlists, the logic figures from Icarus, and the decoder's timing
+from the stock OpenROAD flow on its routed layout. Rows marked open stand on the pending
+list, `signoff/pending`. The commits after that run add design notes, these documents and
+tests of the whole macro's INL figure, bring the pending list's texts to that run and add
+its `model_inl` row, and shorten `tools/decoder_stage.py`, `tools/stimulus.py` and
+`tools/model.py` with the same output to the byte, and the clean-clone runs of c60ee81 and
+ea3a448 gave the same figures. Commit 280e892 adds ss_cold to the whole macro's INL row,
+whose ss_cold figure below comes from `signoff sim` at that commit. Commit 1c1cbd3 widened
+the tap path and 33a954f returned it, so the circuits are again those of that run (note on
+the tap path mismatch).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +52,7 @@ that CI runs, and the clean-clone runs of c60ee81 and ea3a448 gave the same figu
 | Slope 10-90 % over coarse step, lower range | at least 1.6 | 6.47 | 4.00 | 8.76 | transistors | `interp` | met |
 | Coarse-tap INL, worst of 10 mismatch samples (LSB) | at most 2.5 | 2.54 | | | transistors | `tap_inl` | open |
 | Full 256-code INL before trim, worst of 3 mismatch samples (LSB) | at most 3 | 2.85 | 3.46 | 2.52 | model | `model` | open |
-| Whole macro, INL at codes 16 k and 255, worst of 2 mismatch samples (LSB) | at most 3 | 3.38 | | | transistors, decoder as transistors | `macro_inl` | open |
+| Whole macro, INL at codes 16 k and 255, worst of 2 mismatch samples (LSB) | at most 3 | 3.38 | 5.20 (`signoff sim` at 280e892) | | transistors, decoder as transistors | `macro_inl` | open |
 | Model against code sweeps with the decoder's select gates and other decoder outputs from sources, 64 codes referred to code 0 (LSB) | at most 1 | 0.92 | 0.59 | 1.27 | model and transistors | `codes_fine` | open |
 | Wide span over fine span | 1.92 to 2.08 | 2.008 | 2.009 | 2.010 | transistors | `function` | met |
 | Span change under a 20 mV supply step (%) | at most 5 (stretch 2.5) | 1.93 | 3.47 | 1.21 | transistors | `supply_step` | met |
@@ -87,13 +90,16 @@ of INL at codes 16 k and 255 (`signoff sim`). What is left of the tap INL is ran
 an offset between the two routes from the restoring stage, the slope stage and the chain's
 last stage (note on the tap path offset), and the second sample of `macro_inl` misses
 through that offset. The model's 256-code INL misses at ss_cold on one of its three samples,
-and 10 of 20 samples at ss_cold miss it (`signoff sim`). The drawn core parts the routes by
-1.6, 2.6 and 1.4 ps at tt, ss_cold and ff_hot (note on the core's route offset). The power
-splits block by block in the note on power and delay by block, where the line takes
-0.67 mW, and code 255 wide spends 0.74 ns of its time at ss_cold in the lead-in. The model
-misses the code sweeps by 1.27 LSB at ff_hot (note on the model match at ff_hot), and the
-routed decoder misses its settling time by 0.19 ns at the slow corner (note on the decoder
-setup slack).
+and 10 of 20 samples at ss_cold miss it (`signoff sim`). There the pass stage and the
+isolating inverter set most of the scatter between taps. Three attempts with more area in
+the tap path met the model's INL and the coarse-tap INL, but broke the interpolated DNL and
+the model's match to the code sweeps at ss_cold, and were not kept (note on the tap path
+mismatch). The drawn core parts the routes by 1.6, 2.6 and 1.4 ps at tt, ss_cold and ff_hot
+(note on the core's route offset). The power splits block by block in the note on power and
+delay by block, where the line takes 0.67 mW, and code 255 wide spends 0.74 ns of its time
+at ss_cold in the lead-in. The model misses the code sweeps by 1.27 LSB at ff_hot (note on
+the model match at ff_hot), and the routed decoder misses its settling time by 0.19 ns at
+the slow corner (note on the decoder setup slack).
 
 ## Getting started
 
@@ -152,8 +158,8 @@ in `doc/notes/`.
 |---|---|---|---|
 | pre-skewed inverter | `circuit/psinv.spice` | `benches/blocks/line_steps.sp` | `line-element-step` |
 | delay line (line element, 11 lead-in, 32, 3 lead-out) | `circuit/line.spice` | `benches/blocks/line_steps.sp` | `line-element-step`, `line-lead-in` |
-| tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset` |
-| 17:2 mux (slice with its gate drivers, restoring stage) | `circuit/mux.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp`, `mux_select_drive.sp` | `tap-path-offset`, `tap-mux-pass-pfet`, `mux-select-drive` |
+| tap select (transmission gate, tap cell) | `circuit/tapsel.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `tap-path-mismatch` |
+| 17:2 mux (slice with its gate drivers, restoring stage) | `circuit/mux.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp`, `mux_select_drive.sp` | `tap-path-offset`, `tap-mux-pass-pfet`, `mux-select-drive`, `tap-path-mismatch` |
 | buffer chain | `circuit/chain.spice` | `benches/blocks/tap_offset.sp`, `coarse_path.sp` | `tap-path-offset`, `slope-reset-after-wide-code` |
 | slope control | `circuit/slope.spice` | `benches/blocks/slope_match.sp` | `slope-cascode-bias`, `slope-mirror-mismatch`, `slope-finger-source` |
 | bias mirror | `circuit/mirror.spice` | `benches/blocks/slope_match.sp` | `slope-mirror-mismatch` |
@@ -249,7 +255,7 @@ The wall time of a run includes the time that it waited for a core.
 | `function` | 3 corners | 25, and 2 with no bias | 10.0 to 10.7 | 31 | 15 to 16 | whole macro, decoder as transistors |
 | `interp` | 3 corners | 40 at a 10 ps step | 9.6 to 10.2 | 30 | 15 to 16 | start of the line, tap path and core |
 | `model` | 3 mismatch samples at each corner, and tt nominal for the planted fault | 3 block runs of 4, 10 and 24 periods | 1.5 to 2.3 a sample | 20 | 1.4 to 3.5 a sample | line, mux and core, then the model in Icarus |
-| `macro_inl` | 2 samples at tt | 22 | 6.7 to 7.2 | 14 | 7 | whole macro, decoder as transistors |
+| `macro_inl` | 2 samples at tt (ss_cold added at 280e892, not timed in a CI run) | 22 | 6.7 to 7.2 | 14 | 7 | whole macro, decoder as transistors |
 | `power` | tt | 36, 16 codes in each range | 12.7 | 13 | 14 | whole macro, decoder as transistors |
 | `supply_step` | 3 corners | 10 | 3.8 to 4.2 | 12 | 6 to 7 | whole macro, decoder as transistors |
 | `duty` | ss_cold at 45 and 55 % duty | 13 | 4.5 to 5.0 | 10 | 5 | whole macro, decoder as transistors |

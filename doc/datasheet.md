@@ -79,7 +79,7 @@ and corner.
 | Wide span over fine span | | 2.008 | 2.009 | 2.010 | | transistors |
 | Interpolated \|DNL\| before trim | codes 0 to 32 from the start of the line, selects from sources (`interp`); codes 0 to 16 through the tap path from kit-buffered edges, tt only (`core_path`) | 0.34; 0.33 through the tap path (`core_path`) | 0.30 | 0.48 | LSB | transistors |
 | Coarse-tap INL before trim | worst of 10 mismatch samples | 2.54 | | | LSB | transistors |
-| Endpoint INL before trim, codes 16 k and 255 | whole macro with its decoder, worst of 2 mismatch samples | 3.38 | | | LSB | transistors |
+| Endpoint INL before trim, codes 16 k and 255 | whole macro with its decoder, worst of 2 mismatch samples; ss_cold by `signoff sim` at 280e892 | 3.38 | 5.20 | | LSB | transistors |
 | Endpoint INL before trim, 256 codes | worst of 3 mismatch samples, fine and wide range | 2.85 | 3.46 | 2.52 | LSB | model |
 | Endpoint INL before trim, 256 codes | nominal devices | 0.92 | | | LSB | model |
 | Code steps that fall | 64 sampled and 16 interpolated codes, both ranges | 0 | 0 | 0 | | transistors |
@@ -188,6 +188,11 @@ folders of a sign-off run.
   the chain's last stage of each route set most of the random offset between even and odd
   taps, and the pass gates, tap buffers and line most of the scatter between taps.
 - The whole macro reads 2.9 and 3.4 LSB of endpoint INL over codes 16 k and 255 in its two
-  mismatch samples at tt, and 0.82 LSB on nominal devices (`signoff sim`), against 3 LSB.
+  mismatch samples at tt, 5.2 and 4.8 LSB in those at ss_cold (`signoff sim` at 280e892),
+  and 0.82 LSB on nominal devices at tt (`signoff sim`), against 3 LSB.
   The model's 256-code INL reaches 3.46 LSB at ss_cold in one of three samples, and 10 of
-  20 samples at ss_cold exceed 3 LSB (`signoff sim` at 1121d6f).
+  20 samples at ss_cold exceed 3 LSB (`signoff sim` at 1121d6f). At ss_cold the pass gates
+  and isolating inverters of the mux set most of the scatter between taps. More area there
+  met the model's INL and the coarse-tap INL in the third of three recorded attempts but
+  broke the interpolated DNL and the model's match at ss_cold, so it was not kept (note on
+  the tap path mismatch).
