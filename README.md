@@ -40,7 +40,7 @@ its `model_inl` row, and shorten `tools/decoder_stage.py`, `tools/stimulus.py` a
 `tools/model.py` with the same output to the byte, and the clean-clone runs of c60ee81 and
 ea3a448 gave the same figures. Commit 280e892 adds ss_cold to the whole macro's INL row,
 whose ss_cold figure below comes from `signoff sim` at that commit. Commit 1c1cbd3 widened
-the tap path and 33a954f returned it, so the circuits are again those of that run (note on
+the tap path and 378aa66 returned it, so the circuits are again those of that run (note on
 the tap path mismatch).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind | Bench | Status |

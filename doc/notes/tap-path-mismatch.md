@@ -98,7 +98,7 @@ The model's INL met 3 LSB at every corner in the fixed seeds and the coarse-tap 
 2.5 LSB at tt, but two rows that held before failed at ss_cold: the interpolated DNL and
 the model's match to the code sweeps, whose coarse steps at ss_cold ran from 63.4 to
 67.5 ps. The whole macro still missed at ss_cold. The specification's limits do not allow
-a held row to be given up, so the circuits returned to those of 9fa4984 (commit 33a954f),
+a held row to be given up, so the circuits returned to those of 9fa4984 (commit 378aa66),
 and the model's mux run with them.
 
 The interpolated DNL was split by `signoff sim ... interp` (all three corners) on three
