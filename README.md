@@ -64,7 +64,7 @@ the tap path mismatch).
 | Decoder outputs at a wrong level (count) | 0 | 0 | 0 | 0 | decoder gates as transistors | `decoder` | met |
 | Core path from kit-buffered edges, errors (count) | 0 | 0 | | | transistors | `core_path` | met |
 | Core path from kit-buffered edges, \|DNL\| (LSB) | at most 0.5 | 0.33 | | | transistors | `core_path` | met |
-| Edge after code 255 wide against settled, every fourth code of an interval (LSB) | at most 0.25 | 0.13 | 0.03 | 0.10 | transistors | `history` | met |
+| Edge after code 255 wide against settled, every fourth code of an interval, taps from kit buffers and decoder outputs from sources (LSB) | at most 0.25 | 0.13 | 0.03 | 0.10 | transistors | `history` | met |
 | Full 256-code INL before trim, nominal devices (LSB) | at most 3 | 0.92 | | | model | `model` | met |
 | Decoder testbench failures (count) | 0 | 0 | | | Icarus | `logic` | met |
 | Decoder outputs unknown after reset (count) | 0 | 0 | | | Icarus | `logic` | met |

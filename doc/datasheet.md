@@ -165,6 +165,9 @@ folders of a sign-off run.
 
 ## Limitations
 
+- With the macro's own decoder, the first edge after a change between codes 0 and 255
+  misses the 0.25 LSB history limit at ss_cold, where the decoder's outputs change late in
+  the period.
 - The interpolated DNL meets its 0.5 LSB limit at ff_hot with 0.02 LSB to spare, so any
   change of the core or the tap path must be checked against it there.
 - The supply power is 2.07 mW at tt in the larger range, over the 1.8 mW that the
